@@ -1,0 +1,30 @@
+Cueban whole-macro gain at 1.4 GHz after waking from PD
+.include ip/cueban.sp
+
+Xdut vdd 0 rfin rfout pd clk ready cueban
+Vdd vdd 0 {vdd}
+
+* CLOCK AND PD
+Vclk clk_src 0 pulse(0 {vdd} 0.125u 1n 1n 124n 250n)
+Rclk clk_src clk 100
+Vpd pd_src 0 pwl(0 {vdd} 1.126u {vdd} 1.127u 0)
+Rpd pd_src pd 100
+
+* TONE
+* -40 dBm available from 50 ohm is 6.32 mV peak open-circuit. It starts when READY crosses
+* half the supply, so the wake-up runs with a coarse step.
+Bsrc src 0 v = 6.3246m*sin(8.79646e9*time)*(v(ready) > {vdd/2} ? 1 : 0)
+Rsource src rfin 50
+Rload rfout 0 50
+
+.option trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(src) v(rfout) v(ready)
+tran 2n 5.05u
+wrdata main.txt v(src) v(rfout) v(ready)
+.endc
+.end

@@ -1,0 +1,65 @@
+cueban reference start-up on supply ramps of 0.1 us, 10 us and 1 ms
+
+* SUPPLY RAMPS
+VFAST VDD_FAST 0 pwl(0 0 1u 0 1.1u {vdd})
+VMID VDD_MID 0 pwl(0 0 1u 0 11u {vdd})
+VSLOW VDD_SLOW 0 pwl(0 0 1u 0 1001u {vdd})
+
+* ENABLES
+* With no sequencer, REF_EN and BIAS_EN follow VDD through a resistor, as if PD stayed low.
+RFAST VDD_FAST EN_FAST 100k
+RMID VDD_MID EN_MID 100k
+RSLOW VDD_SLOW EN_SLOW 100k
+
+* REFERENCES
+XFAST VDD_FAST 0 EN_FAST IGB_FAST IBB_FAST cueban_iref
+XMID VDD_MID 0 EN_MID IGB_MID IBB_MID cueban_iref
+XSLOW VDD_SLOW 0 EN_SLOW IGB_SLOW IBB_SLOW cueban_iref
+
+* LOADS
+XGATE_FAST VDD_FAST 0 EN_FAST IGB_FAST VWELL_FAST VG_FAST cueban_gate_bias
+XBODY_FAST VDD_FAST 0 EN_FAST IBB_FAST VWELL_FAST cueban_body_bias
+XGATE_MID VDD_MID 0 EN_MID IGB_MID VWELL_MID VG_MID cueban_gate_bias
+XBODY_MID VDD_MID 0 EN_MID IBB_MID VWELL_MID cueban_body_bias
+XGATE_SLOW VDD_SLOW 0 EN_SLOW IGB_SLOW VWELL_SLOW VG_SLOW cueban_gate_bias
+XBODY_SLOW VDD_SLOW 0 EN_SLOW IBB_SLOW VWELL_SLOW cueban_body_bias
+
+* LEG CURRENTS
+* Ports 4 and 5 are IGB and IBB, given by number because ngspice ignores a port name here.
+.probe i(XFAST,4) i(XFAST,5) i(XMID,4) i(XMID,5) i(XSLOW,4) i(XSLOW,5)
+
+* Gear integration, because the trapezoidal rule rings in the probed currents after the kick.
+.option method=gear
+
+.control
+set num_threads=1
+tran 10n 1004u 0 0.5u
+
+* FINAL CURRENTS
+* Each window opens 2 us after its ramp ends, so a start that only leakage brings about reads low.
+let igb_fast = -xfast:igb#branch
+let ibb_fast = -xfast:ibb#branch
+let igb_mid = -xmid:igb#branch
+let ibb_mid = -xmid:ibb#branch
+let igb_slow = -xslow:igb#branch
+let ibb_slow = -xslow:ibb#branch
+meas tran igb_fast_end avg igb_fast from=3.1u to=4.1u
+meas tran ibb_fast_end avg ibb_fast from=3.1u to=4.1u
+meas tran igb_mid_end avg igb_mid from=13u to=14u
+meas tran ibb_mid_end avg ibb_mid from=13u to=14u
+meas tran igb_slow_end avg igb_slow from=1003u to=1004u
+meas tran ibb_slow_end avg ibb_slow from=1003u to=1004u
+
+* FIGURES
+let igb_100ns_ua = igb_fast_end * 1e6
+let ibb_100ns_ua = ibb_fast_end * 1e6
+let igb_10us_ua = igb_mid_end * 1e6
+let ibb_10us_ua = ibb_mid_end * 1e6
+let igb_1ms_ua = igb_slow_end * 1e6
+let ibb_1ms_ua = ibb_slow_end * 1e6
+compose igb_ends values igb_100ns_ua igb_10us_ua igb_1ms_ua
+let iref_min_ua = vecmin(igb_ends)
+print igb_100ns_ua ibb_100ns_ua igb_10us_ua ibb_10us_ua igb_1ms_ua ibb_1ms_ua iref_min_ua
+.endc
+
+.end

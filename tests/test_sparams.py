@@ -1,0 +1,176 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from measure import MeasureError
+from measure.noise import BOLTZMANN
+from measure.sparams import at_frequency, lowest_k, magnitude_db, read_touchstone, rollett_k
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases"
+FREQUENCY = 1.4e9
+
+# VCCS CASE
+RIN, RFEEDBACK, GM, ROUT, Z0 = 100.0, 2e3, 0.05, 200.0, 50.0
+CIRCUIT_TEMPERATURE = 300.15  # K, ngspice's default of 27 C
+ADMITTANCE = np.array([[1 / RIN + 1 / RFEEDBACK, -1 / RFEEDBACK],
+                       [-1 / RFEEDBACK - GM, 1 / ROUT + 1 / RFEEDBACK]])
+
+
+def expected_s():
+    identity = np.eye(2)
+    return (identity - Z0 * ADMITTANCE) @ np.linalg.inv(identity + Z0 * ADMITTANCE)
+
+
+def expected_nf_db():
+    impedance = np.linalg.inv(ADMITTANCE + np.eye(2) / Z0)
+    sources = [(np.array([1, 0]), RIN), (np.array([1, -1]), RFEEDBACK), (np.array([0, 1]), ROUT)]
+    output = sum(abs(impedance[1] @ vector) ** 2 * 4 * BOLTZMANN * CIRCUIT_TEMPERATURE / ohms for vector, ohms in sources)
+    inoise_squared = output / abs(impedance[1, 0] / Z0) ** 2
+    return 10 * math.log10(1 + inoise_squared / (4 * BOLTZMANN * 290 * Z0))
+
+
+@pytest.fixture(scope="module")
+def vccs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vccs")
+    subprocess.run(["ngspice", "-b", str(CASES / "vccs.sp")], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
+def post(folder):
+    environment = os.environ | {"PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "rf_post.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
+
+
+# READING
+def test_two_port_matches_its_admittance(vccs):
+    network = read_touchstone(vccs / "rf.s2p", 0.1e9, 10e9)
+    assert len(network.f) == 100
+    assert at_frequency(network, FREQUENCY) == pytest.approx(expected_s(), abs=1e-5)
+
+
+def test_swapped_ports_exchange_forward_and_reverse(vccs):
+    forward = at_frequency(read_touchstone(vccs / "rf.s2p", 0.1e9, 10e9), FREQUENCY)
+    reverse = at_frequency(read_touchstone(vccs / "rf.s2p", 0.1e9, 10e9, swap_ports=True), FREQUENCY)
+    assert abs(forward[1, 0]) > 50 * abs(forward[0, 1])
+    assert reverse[1, 0] == pytest.approx(forward[0, 1])
+    assert reverse[0, 1] == pytest.approx(forward[1, 0])
+    assert reverse[0, 0] == pytest.approx(forward[1, 1])
+    assert reverse[1, 1] == pytest.approx(forward[0, 0])
+    assert abs(reverse[0, 0] - forward[0, 0]) > 0.2
+
+
+def test_magnitude_in_db():
+    assert magnitude_db(-0.5j) == pytest.approx(-6.0206, abs=1e-4)
+    assert magnitude_db(2.0) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(MeasureError):
+        magnitude_db(0j)
+
+
+def test_missing_frequency_point_fails(vccs):
+    with pytest.raises(MeasureError, match="no point at 1.45 GHz"):
+        at_frequency(read_touchstone(vccs / "rf.s2p", 0.1e9, 10e9), 1.45e9)
+
+
+# STABILITY
+@pytest.mark.parametrize("s, k", [
+    ([[0, 0.5], [0.5, 0]], 2.125),
+    ([[0.9, 0.1], [2, 0.9]], -0.61975),
+    ([[0.5j, 0.1], [2, 0.5j]], 1.75625),
+])
+def test_rollett_k_known_values(s, k):
+    assert rollett_k(np.array(s, dtype=complex)) == pytest.approx(k, rel=1e-9)
+
+
+def test_lowest_k_takes_the_worst_frequency():
+    s = np.array([[[0, 0.5], [0.5, 0]], [[0.9, 0.1], [2, 0.9]], [[0.5j, 0.1], [2, 0.5j]]], dtype=complex)
+    network = skrf.Network(frequency=skrf.Frequency.from_f([1, 2, 3], unit="ghz"), s=s, z0=50)
+    assert lowest_k(network) == pytest.approx(-0.61975, rel=1e-9)
+
+
+def test_rollett_k_agrees_with_scikit_rf(vccs):
+    network = read_touchstone(vccs / "rf.s2p", 0.1e9, 10e9)
+    assert rollett_k(network.s) == pytest.approx(network.stability, rel=1e-9)
+
+
+def test_undefined_k_fails():
+    network = skrf.Network(frequency=skrf.Frequency.from_f([1], unit="ghz"), s=np.zeros((1, 2, 2)), z0=50)
+    with pytest.raises(MeasureError, match="undefined"):
+        lowest_k(network)
+
+
+# DAMAGED FILES
+def damaged(vccs, folder, change):
+    path = folder / "rf.s2p"
+    path.write_text(change((vccs / "rf.s2p").read_text()))
+    return path
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text[:len(text) // 2 + 5], "cut short"),
+    (lambda text: "".join(text.splitlines(keepends=True)[:60]), "spans"),
+    (lambda text: text.replace("2.684385e+00", "2.684385e+0O", 1), "not a frequency"),
+    (lambda text: text.replace("2.684385e+00", "nan", 1), "not a frequency"),
+    (lambda text: text.replace("R 50", "R 75"), "75 ohm"),
+    (lambda text: text.replace("# Hz S RI R 50", "# Hz Y RI R 50"), "option line"),
+    (lambda text: text.replace("# Hz S RI R 50\n", ""), "0 option lines"),
+    (lambda text: text.replace(" 2.000000e+08", " 9.000000e+08", 1), "out of order"),
+    (lambda text: "".join(line for line in text.splitlines(keepends=True) if line.startswith(("!", "#"))), "no data"),
+])
+def test_damaged_touchstone_fails(vccs, tmp_path, change, words):
+    with pytest.raises(MeasureError, match=words):
+        read_touchstone(damaged(vccs, tmp_path, change), 0.1e9, 10e9)
+
+
+def test_missing_touchstone_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_touchstone(tmp_path / "rf.s2p", 0.1e9, 10e9)
+
+
+# POST SCRIPT
+def test_rf_post_prints_known_figures(vccs):
+    result = post(vccs)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    s = expected_s()
+    assert found["s21_db"] == pytest.approx(20 * math.log10(abs(s[1, 0])), abs=1e-3)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(abs(s[0, 0])), abs=1e-3)
+    assert found["s22_db"] == pytest.approx(20 * math.log10(abs(s[1, 1])), abs=1e-3)
+    assert found["s12_db"] == pytest.approx(20 * math.log10(abs(s[0, 1])), abs=1e-3)
+    assert found["k_min"] == pytest.approx(float(rollett_k(s)), rel=1e-4)
+    assert found["nf_db"] == pytest.approx(expected_nf_db(), abs=1e-3)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda folder: (folder / "noise.txt").unlink(),
+    lambda folder: (folder / "rf.s2p").unlink(),
+    lambda folder: (folder / "noise.txt").write_text(" frequency       inoise_spectrum\n"),
+    lambda folder: (folder / "rf.s2p").write_text((folder / "rf.s2p").read_text()[:900]),
+])
+def test_rf_post_fails_on_bad_input(vccs, tmp_path, spoil):
+    for name in ("rf.s2p", "noise.txt"):
+        shutil.copy(vccs / name, tmp_path / name)
+    spoil(tmp_path)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "rf_post.py" in result.stderr
+
+
+def test_rf_post_without_run_folder_fails(vccs):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "rf_post.py")], cwd=ROOT,
+                            env=environment | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
