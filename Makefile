@@ -1,12 +1,27 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 
+VENV := .venv
 SEQUENCER := build/sequencer
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := rf wakeup sleep startup main bodybias noise_reference
 
-.PHONY: build sequencer clean
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: setup build sequencer tt test results clean
 
 build: sequencer
 
+# PYTHON ENVIRONMENT
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# SEQUENCER NETLIST
 sequencer: $(SEQUENCER)/cueban_sequencer.sp
 
 $(SEQUENCER)/cueban_sequencer.json: rtl/cueban_sequencer.sv scripts/sequencer_synth.tcl
@@ -15,6 +30,17 @@ $(SEQUENCER)/cueban_sequencer.json: rtl/cueban_sequencer.sv scripts/sequencer_sy
 
 $(SEQUENCER)/cueban_sequencer.sp: $(SEQUENCER)/cueban_sequencer.json scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py $< $@
+
+# RESULTS AND TESTS
+tt: setup build
+	signoff sim signoff/cueban.toml $(BENCHES) --corner tt --samples 0
+
+test: setup build
+	python -m pytest -q -p no:cacheprovider tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+results: setup
+	python scripts/results_table.py build/signoff/cueban README.md --config signoff/cueban.toml
 
 clean:
 	rm -rf build
