@@ -24,7 +24,7 @@ test that covers it. Rows and benches are those of ``signoff/cueban.toml``.
    * - 2
      - A well charged only through its own forward junction takes about 10 us, whatever the area.
      - critical
-     - VWELL comes from a divider with a Thevenin resistance of 198 kohm, so it settles in about
+     - VWELL comes from a divider with a Thevenin resistance of 196 kohm, so it settles in about
        1.2 us from BIAS_EN at every corner.
      - ``wakeup_settling`` and ``ready_after_settling`` at every corner. The kit's pw2dn diode could
        not be simulated (see ``doc/notes/pw2dn_leak.rst``) and is listed as pending.

@@ -12,6 +12,6 @@ same rs does the same, and one with rs of 1 ohm does not. The kit's pw2nd diode 
 structure, so none of these diodes serves a DC run here.
 
 Fix: the diode is left out of ``cueban_body_bias``. The capacitance that goes with it is about
-0.1 pF, which adds about 20 ns to VWELL's 198 kohm time constant against a settling margin of about
+0.1 pF, which adds about 20 ns to VWELL's 196 kohm time constant against a settling margin of about
 1 us. The missing junction is listed in ``signoff/pending`` until it is carried in another form,
 and the extracted layout will bring the overlap back as capacitance.
