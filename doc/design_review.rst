@@ -24,8 +24,8 @@ test that covers it. Rows and benches are those of ``signoff/cueban.toml``.
    * - 2
      - A well charged only through its own forward junction takes about 10 us, whatever the area.
      - critical
-     - VWELL comes from a divider with a Thevenin resistance of 196 kohm, so it settles in about
-       1.2 us from BIAS_EN at every corner.
+     - VWELL comes from a divider with a Thevenin resistance of 196 kohm, so it settles within
+       10 mV by 1.12 to 1.34 us after PD falls, about 0.35 us at most after BIAS_EN.
      - ``wakeup_settling`` and ``ready_after_settling`` at every corner. The kit's pw2dn diode could
        not be simulated (see ``doc/notes/pw2dn_leak.rst``) and is listed as pending.
    * - 3
@@ -37,7 +37,7 @@ test that covers it. Rows and benches are those of ``signoff/cueban.toml``.
    * - 4
      - An unbounded Rbig lets the gate settle too slowly (200 kohm takes 4.7 us at ss_cold).
      - serious
-     - Rbig is 60 kohm and Cdc is 3.1 pF, eleven times Ct.
+     - Rbig is 60 kohm and Cdc is 3.0 pF, about twelve times Ct.
      - ``wakeup_settling`` at ss_cold
    * - 5
      - With PD low while VDD ramps, the flops wake in any state and READY can be high before the bias.

@@ -13,7 +13,7 @@ XRB VWELL VSS VSS sky130_fd_pr__res_high_po_0p35 l=438    ; 436 kohm, ratio 0.55
 * CLAMP
 XMP BIAS_B BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
 XMN BIAS_B BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMC VWELL BIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58    ; holds VWELL within 1 mV against IBB through XRT
+XMC VWELL BIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58    ; holds VWELL under 6 mV at ss and 1.0 V while IBB flows through XRT
 
 * WIRE LOADS
 CWI IBB VSS 5f

@@ -12,7 +12,7 @@ XRBIG IGB VG VSS sky130_fd_pr__res_high_po_0p35 l=64    ; 60 kohm, gate settles 
 * CLAMP
 XMP BIAS_B BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
 XMN BIAS_B BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMC IGB BIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58    ; sinks IGB with VG under 20 mV
+XMC IGB BIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58    ; sinks the whole of IGB with VG under 40 mV at ss and 1.0 V
 
 * WIRE LOADS
 CWI IGB VSS 5f

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from a finished signoff run."""
 
 import argparse
 import json
