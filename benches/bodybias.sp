@@ -9,9 +9,7 @@ Ren vdd en 100k
 
 * BLOCKS
 Xref vdd 0 en igb ibb cueban_iref
-Xgate vdd 0 en igb vwell g cueban_gate_bias
-Xbody vdd 0 en ibb vwell cueban_body_bias
-Xcore vdd 0 rfin lga g s d rfout vwell cueban_lna_core
+Xcore vdd 0 rfin lga g s d rfout en igb ibb vwell cueban_core
 Xlg lga g cueban_coil l=40n
 Xls s 0 cueban_coil l=1.1n
 Xld vdd d cueban_coil l=20n
@@ -19,15 +17,16 @@ Rsource rfin 0 50
 Rload rfout 0 50
 
 * BLOCK CURRENTS
-* Ports 1 and 4 of Xbody are VDD and IBB; together they are everything the generator draws.
-.probe i(Xbody,1) i(Xbody,4)
+* Ports 1 and 11 of Xcore are VDD and IBB. M2's drain current comes through Ld and the replica's
+* through IGB, so the two carry everything the body-bias generator draws and the clamps' leakage.
+.probe i(Xcore,1) i(Xcore,11)
 .option method=gear
 
 .control
 set num_threads=1
-save v(vwell) xbody:vdd#branch xbody:ibb#branch
+save v(vwell) xcore:vdd#branch xcore:ibb#branch
 tran 10n 5u
-let iblock = xbody:vdd#branch + xbody:ibb#branch
+let iblock = xcore:vdd#branch + xcore:ibb#branch
 meas tran i_block avg iblock from=4u to=5u
 meas tran vwell_end avg v(vwell) from=4u to=5u
 let i_block_ua = i_block*1e6

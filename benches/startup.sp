@@ -17,12 +17,24 @@ XMID VDD_MID 0 EN_MID IGB_MID IBB_MID cueban_iref
 XSLOW VDD_SLOW 0 EN_SLOW IGB_SLOW IBB_SLOW cueban_iref
 
 * LOADS
-XGATE_FAST VDD_FAST 0 EN_FAST IGB_FAST VWELL_FAST VG_FAST cueban_gate_bias
-XBODY_FAST VDD_FAST 0 EN_FAST IBB_FAST VWELL_FAST cueban_body_bias
-XGATE_MID VDD_MID 0 EN_MID IGB_MID VWELL_MID VG_MID cueban_gate_bias
-XBODY_MID VDD_MID 0 EN_MID IBB_MID VWELL_MID cueban_body_bias
-XGATE_SLOW VDD_SLOW 0 EN_SLOW IGB_SLOW VWELL_SLOW VG_SLOW cueban_gate_bias
-XBODY_SLOW VDD_SLOW 0 EN_SLOW IBB_SLOW VWELL_SLOW cueban_body_bias
+XCORE_FAST VDD_FAST 0 RFIN_FAST LGA_FAST G_FAST S_FAST D_FAST RFOUT_FAST EN_FAST IGB_FAST IBB_FAST VWELL_FAST cueban_core
+XCORE_MID VDD_MID 0 RFIN_MID LGA_MID G_MID S_MID D_MID RFOUT_MID EN_MID IGB_MID IBB_MID VWELL_MID cueban_core
+XCORE_SLOW VDD_SLOW 0 RFIN_SLOW LGA_SLOW G_SLOW S_SLOW D_SLOW RFOUT_SLOW EN_SLOW IGB_SLOW IBB_SLOW VWELL_SLOW cueban_core
+XLG_FAST LGA_FAST G_FAST cueban_coil l=40n
+XLS_FAST S_FAST 0 cueban_coil l=1.1n
+XLD_FAST VDD_FAST D_FAST cueban_coil l=20n
+XLG_MID LGA_MID G_MID cueban_coil l=40n
+XLS_MID S_MID 0 cueban_coil l=1.1n
+XLD_MID VDD_MID D_MID cueban_coil l=20n
+XLG_SLOW LGA_SLOW G_SLOW cueban_coil l=40n
+XLS_SLOW S_SLOW 0 cueban_coil l=1.1n
+XLD_SLOW VDD_SLOW D_SLOW cueban_coil l=20n
+RIN_FAST RFIN_FAST 0 50
+RIN_MID RFIN_MID 0 50
+RIN_SLOW RFIN_SLOW 0 50
+ROUT_FAST RFOUT_FAST 0 50
+ROUT_MID RFOUT_MID 0 50
+ROUT_SLOW RFOUT_SLOW 0 50
 
 * LEG CURRENTS
 * Ports 4 and 5 are IGB and IBB, given by number because ngspice ignores a port name here.

@@ -3,9 +3,7 @@
 * -25 dB at tt, Ld with Cout for S21 near 18 dB with K above 3 from 0.1 to 10 GHz.
 .subckt cueban_analog VDD VSS RFIN RFOUT REF_EN BIAS_EN
 Xref VDD VSS REF_EN IGB IBB cueban_iref
-Xgate VDD VSS BIAS_EN IGB VWELL G cueban_gate_bias
-Xbody VDD VSS BIAS_EN IBB VWELL cueban_body_bias
-Xcore VDD VSS RFIN LGA G S D RFOUT VWELL cueban_lna_core
+Xcore VDD VSS RFIN LGA G S D RFOUT BIAS_EN IGB IBB VWELL cueban_core
 Xlg LGA G cueban_coil l=40n
 Xls S VSS cueban_coil l=1.1n
 Xld VDD D cueban_coil l=20n

@@ -36,9 +36,9 @@ XMS1 VGP KICK KS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 XMSE KS REF_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58        ; matches XMS1
 
 * OUTPUT LEGS
-XMG1 PG1 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 as=87 ad=87 ps=600.58 pd=600.58    ; ten units, 20 uA into the gate-bias replica
-XMG2 PG2 VGP PG1 VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 as=87 ad=87 ps=600.58 pd=600.58    ; rest of the stack
-XMG3 IGB VGP PG2 VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 as=87 ad=87 ps=600.58 pd=600.58    ; rest of the stack
+XMG1 PG1 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1080 nf=4 l=0.15 as=234.9 ad=156.6 ps=1621.74 pd=1081.16    ; 36 units, 72 uA into the four-finger gate-bias replica
+XMG2 PG2 VGP PG1 VDD sky130_fd_pr__pfet_01v8 w=1080 nf=4 l=0.15 as=234.9 ad=156.6 ps=1621.74 pd=1081.16    ; rest of the stack
+XMG3 IGB VGP PG2 VDD sky130_fd_pr__pfet_01v8 w=1080 nf=4 l=0.15 as=234.9 ad=156.6 ps=1621.74 pd=1081.16    ; rest of the stack
 XMI1 PI1 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58      ; one unit, 2 uA into the body-bias replica
 XMI2 PI2 VGP PI1 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58      ; rest of the stack
 XMI3 IBB VGP PI2 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58      ; rest of the stack
