@@ -16,9 +16,11 @@ build: sequencer
 # PYTHON ENVIRONMENT
 setup: $(VENV)/installed
 
-$(VENV)/installed: requirements.txt
+# The editable install lets a bench's post script import measure from any shell with the venv active.
+$(VENV)/installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(VENV)/bin/pip install --quiet --editable .
 	touch $@
 
 # SEQUENCER NETLIST

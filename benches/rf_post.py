@@ -19,6 +19,7 @@ def main():
         "s22_db": sparams.magnitude_db(s[1, 1]),
         "s12_db": sparams.magnitude_db(s[0, 1]),
         "k_min": sparams.lowest_k(network),
+        "mu_min": sparams.lowest_mu(network),
         "nf_db": noise.noise_figure_db(inoise),
     })
 

@@ -81,15 +81,23 @@ def magnitude_db(value):
     return 20 * np.log10(magnitude)
 
 
-def rollett_k(s):
-    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
-    delta = s11 * s22 - s12 * s21
-    with np.errstate(divide="ignore", invalid="ignore"):
-        return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-
-
 def lowest_k(network):
-    k = rollett_k(network.s)
+    k = network.stability
     if not np.all(np.isfinite(k)):
         raise MeasureError("Rollett K is undefined where S12 or S21 is zero")
     return float(np.min(k))
+
+
+def edwards_sinsky_mu(s):
+    # scikit-rf has K but not mu. mu above 1 alone is necessary and sufficient for unconditional stability.
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def lowest_mu(network):
+    mu = edwards_sinsky_mu(network.s)
+    if not np.all(np.isfinite(mu)):
+        raise MeasureError("mu is undefined where S22 equals delta times the conjugate of S11 and S12 S21 is zero")
+    return float(np.min(mu))

@@ -11,7 +11,7 @@ import skrf
 
 from measure import MeasureError
 from measure.noise import BOLTZMANN
-from measure.sparams import at_frequency, lowest_k, magnitude_db, read_touchstone, rollett_k
+from measure.sparams import at_frequency, lowest_k, lowest_mu, magnitude_db, read_touchstone
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -85,30 +85,49 @@ def test_missing_frequency_point_fails(vccs):
 
 
 # STABILITY
-@pytest.mark.parametrize("s, k", [
-    ([[0, 0.5], [0.5, 0]], 2.125),
-    ([[0.9, 0.1], [2, 0.9]], -0.61975),
-    ([[0.5j, 0.1], [2, 0.5j]], 1.75625),
-])
-def test_rollett_k_known_values(s, k):
-    assert rollett_k(np.array(s, dtype=complex)) == pytest.approx(k, rel=1e-9)
+KNOWN = [
+    # s, Rollett K, Edwards and Sinsky mu
+    ([[0, 0.5], [0.5, 0]], 2.125, 4.0),
+    ([[0.9, 0.1], [2, 0.9]], -0.61975, 0.19 / 0.551),
+    ([[0.5j, 0.1], [2, 0.5j]], 1.75625, 0.75 / 0.475),
+    ([[0, 2], [2, 0]], 2.125, 0.25),  # K above 1 with |delta| of 4, so not stable
+]
 
 
-def test_lowest_k_takes_the_worst_frequency():
-    s = np.array([[[0, 0.5], [0.5, 0]], [[0.9, 0.1], [2, 0.9]], [[0.5j, 0.1], [2, 0.5j]]], dtype=complex)
-    network = skrf.Network(frequency=skrf.Frequency.from_f([1, 2, 3], unit="ghz"), s=s, z0=50)
+def one_point(s):
+    return skrf.Network(frequency=skrf.Frequency.from_f([1], unit="ghz"), s=np.array([s], dtype=complex), z0=50)
+
+
+def several_points(matrices):
+    frequency = skrf.Frequency.from_f(range(1, len(matrices) + 1), unit="ghz")
+    return skrf.Network(frequency=frequency, s=np.array(matrices, dtype=complex), z0=50)
+
+
+@pytest.mark.parametrize("s, k, mu", KNOWN)
+def test_stability_known_values(s, k, mu):
+    assert lowest_k(one_point(s)) == pytest.approx(k, rel=1e-9)
+    assert lowest_mu(one_point(s)) == pytest.approx(mu, rel=1e-9)
+
+
+def test_mu_catches_what_k_passes():
+    network = one_point([[0, 2], [2, 0]])
+    assert lowest_k(network) > 1
+    assert lowest_mu(network) < 1
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_lowest_stability_takes_the_worst_frequency(order):
+    network = several_points([KNOWN[index][0] for index in order])
     assert lowest_k(network) == pytest.approx(-0.61975, rel=1e-9)
+    assert lowest_mu(network) == pytest.approx(0.19 / 0.551, rel=1e-9)
 
 
-def test_rollett_k_agrees_with_scikit_rf(vccs):
-    network = read_touchstone(vccs / "rf.s2p", 0.1e9, 10e9)
-    assert rollett_k(network.s) == pytest.approx(network.stability, rel=1e-9)
-
-
-def test_undefined_k_fails():
-    network = skrf.Network(frequency=skrf.Frequency.from_f([1], unit="ghz"), s=np.zeros((1, 2, 2)), z0=50)
+def test_undefined_stability_fails():
+    network = one_point(np.zeros((2, 2)))
     with pytest.raises(MeasureError, match="undefined"):
         lowest_k(network)
+    with pytest.raises(MeasureError, match="undefined"):
+        lowest_mu(network)
 
 
 # DAMAGED FILES
@@ -149,7 +168,8 @@ def test_rf_post_prints_known_figures(vccs):
     assert found["s11_db"] == pytest.approx(20 * math.log10(abs(s[0, 0])), abs=1e-3)
     assert found["s22_db"] == pytest.approx(20 * math.log10(abs(s[1, 1])), abs=1e-3)
     assert found["s12_db"] == pytest.approx(20 * math.log10(abs(s[0, 1])), abs=1e-3)
-    assert found["k_min"] == pytest.approx(float(rollett_k(s)), rel=1e-4)
+    assert found["k_min"] == pytest.approx(lowest_k(one_point(s)), rel=1e-4)
+    assert found["mu_min"] == pytest.approx(lowest_mu(one_point(s)), rel=1e-4)
     assert found["nf_db"] == pytest.approx(expected_nf_db(), abs=1e-3)
 
 
