@@ -30,7 +30,7 @@ XRBIG2 RG1 G VSS sky130_fd_pr__res_high_po_0p35 l=31.5      ; gate settles in un
 * GATE CLAMP
 XMPG BIAS_B BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
 XMNG BIAS_B BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMCG IGB BIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58    ; sinks the whole of IGB with VG near 0.1 V at ss and 1.0 V
+XMCG IGB BIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58    ; sinks the whole of IGB with VG under 0.2 V, so M1 stays below 10 nA
 
 * BODY-BIAS REPLICA JUNCTION
 * The n+ emitter, its p-well and a deep n-well of its own form a vertical npn. Collector and
@@ -68,7 +68,7 @@ XMCW VWELL BIAS_W VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 
 * MIM CAPACITORS
 * Units stay under 30 um a side, so Cdc and Cdec are four units each.
-XCEX G S sky130_fd_pr__cap_mim_m3_1 w=10 l=10    ; 0.2 pF, with Cgs and wiring Ct is about 0.26 pF for an input Q near 4
+XCEX G S sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5    ; 0.18 pF, since the drawn gate wiring adds about 24 fF; Ct near 0.26 pF for an input Q near 4
 XCDC1 LGA RFIN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5    ; 3.0 pF in all, about twelve times Ct
 XCDC2 LGA RFIN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 XCDC3 LGA RFIN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5

@@ -1,0 +1,30 @@
+Cueban drawn core with its coils and the reference, S-parameters at 1.4 GHz
+.include ip/cueban_iref.sp
+.include ip/cueban_coil.sp
+
+* The reference and the coils stay schematic, so they are included here rather than listed as
+* cells. Both enables sit on the supply, as after a wake-up.
+Xref vdd 0 vdd igb ibb cueban_iref
+Xcore vdd 0 rfin lga g s d rfout vdd igb ibb vwell cueban_core
+Xlg lga g cueban_coil l=40n
+Xls s 0 cueban_coil l=1.1n
+Xld vdd d cueban_coil l=20n
+Vdd vdd 0 {vdd}
+
+* PORTS
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+sp lin 100 0.1e9 10e9
+let Rbase = 50
+wrs2p rf.s2p
+
+noise v(rfout) vport1 lin 1 1.4e9 1.4e9
+wrdata noise.txt inoise_spectrum
+.endc
+.end
