@@ -33,6 +33,23 @@ $(SEQUENCER)/cueban_sequencer.json: rtl/cueban_sequencer.sv scripts/sequencer_sy
 $(SEQUENCER)/cueban_sequencer.sp: $(SEQUENCER)/cueban_sequencer.json scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py $< $@
 
+# CORE LAYOUT
+LAYOUT := build/layout
+
+.PHONY: layout plot
+
+build: layout
+
+layout: $(LAYOUT)/cueban_core.gds
+
+$(LAYOUT)/cueban_core.gds: layout/cueban_core.py
+	$(VENV)/bin/python layout/cueban_core.py $@
+
+plot: doc/layout.png
+
+doc/layout.png: layout/plot.py $(LAYOUT)/cueban_core.gds
+	$(VENV)/bin/python layout/plot.py $(LAYOUT)/cueban_core.gds $@
+
 # RESULTS AND TESTS
 tt: setup build
 	signoff sim signoff/cueban.toml $(BENCHES) --corner tt --samples 0
@@ -43,6 +60,21 @@ test: setup build
 
 results: setup
 	python scripts/results_table.py build/signoff/cueban README.md --config signoff/cueban.toml
+
+# CORNER RECORDS
+CROSSING_BENCHES := rf bodybias startup sleep wakeup sequencer
+MISMATCH_BENCHES := rf wakeup
+SAMPLES_TT ?= 200
+SAMPLES_SS ?= 40
+SIM_JOBS ?= 2
+
+.PHONY: crossings mismatch
+
+crossings: setup build
+	python scripts/records.py crossings $(CROSSING_BENCHES) --run --jobs $(SIM_JOBS)
+
+mismatch: setup build
+	python scripts/records.py mismatch $(MISMATCH_BENCHES) --samples tt=$(SAMPLES_TT) ss_cold=$(SAMPLES_SS) --run --jobs $(SIM_JOBS)
 
 clean:
 	rm -rf build

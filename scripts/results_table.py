@@ -3,40 +3,15 @@
 import argparse
 import json
 import sys
-import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
 from measure import MeasureError
 from measure.corners import read_values, worst_corner
+from measure.records import limit_text, spec_rows, status
 
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
-
-
-def spec_rows(config):
-    settings = tomllib.loads(config.read_text())
-    includes = settings.get("include", [])
-    rows = []
-    for include in [includes] if isinstance(includes, str) else includes:
-        rows += spec_rows(Path(include))
-    return rows + settings.get("spec", [])
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts)
-
-
-def status(row, value):
-    low = "min" in row and value < row["min"]
-    high = "max" in row and value > row["max"]
-    met = "missed" if low or high else "met"
-    return f"{met} (stretch)" if row.get("stretch") else met
 
 
 def table(run, config):
