@@ -16,6 +16,10 @@ Rpd pd_src pd 100
 Rsource rfin 0 50
 Rload rfout 0 50
 
+* At the default truncation tolerance ngspice crosses a flop's D transition in steps of about
+* 1.5 ns, and a closed latch node can flip with it, so a step comes at a wrong edge.
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

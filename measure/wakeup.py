@@ -54,3 +54,25 @@ def wakeup_figures(table):
         "vwell_v": final_well,
         "p_active_mw": power * 1e3,
     }
+
+
+def interrupt_figures(table):
+    time = table["time"]
+    half = table["v(vdd)"] / 2
+
+    # PD FALL, RISE AND FALL
+    falls = crossings(time, table["v(pd)"], half, rising=False)
+    rises = crossings(time, table["v(pd)"], half, rising=True)
+    if falls.size != 2 or rises.size != 1:
+        raise MeasureError(f"PD must fall, rise and fall again, but it falls {falls.size} times and rises "
+                           f"{rises.size} times")
+
+    # INTERRUPTED WAKE-UP
+    interrupted = (time >= falls[0]) & (time <= falls[1])
+    ready_max = float(np.max(table["v(ready)"][interrupted]))
+
+    # WAKE-UP FROM THE SECOND FALL
+    # The run from PD's rise on holds a single fall, which the uninterrupted wake-up's figures read.
+    later = time >= rises[0]
+    figures = wakeup_figures({name: values[later] for name, values in table.items()})
+    return {"ready_max_v": ready_max, **figures}

@@ -1,0 +1,36 @@
+Cueban wake-up interrupted by PD, then a full wake-up at the late clock phase
+.include ip/cueban.sp
+
+Xdut vdd 0 rfin rfout pd clk ready cueban
+Vdd vdd 0 {vdd}
+
+* CLOCK AND PD
+* Rising clock edges at 0.125 us plus multiples of 250 ns. PD falls 1 ns after the edge at
+* 1.125 us, rises again 1 us later, just after the edge that sets BIAS_EN, and falls for good
+* 1 ns after the edge at 3.125 us.
+Vclk clk_src 0 pulse(0 {vdd} 0.125u 1n 1n 124n 250n)
+Rclk clk_src clk 100
+Vpd pd_src 0 pwl(0 {vdd} 1.126u {vdd} 1.127u 0 2.126u 0 2.127u {vdd} 3.126u {vdd} 3.127u 0)
+Rpd pd_src pd 100
+
+* PORTS
+Rsource rfin 0 50
+Rload rfout 0 50
+
+* Truncation tolerance of 1 rather than 7. At the default, ngspice crosses a flop's D transition
+* in steps of about 1.5 ns, and its latch nodes then flip or fail to flip with either integration
+* method, so that a step comes at a wrong edge.
+.option trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(ready) v(vdd) v(xdut.xanalog.vwell) v(xdut.xanalog.xld.mid) v(xdut.xanalog.d) vdd#branch
+tran 2n 17u
+let vwell = v(xdut.xanalog.vwell)
+let isense = v(xdut.xanalog.xld.mid) - v(xdut.xanalog.d)
+let ivdd = -i(vdd)
+wrdata interrupt.txt v(pd) v(ready) v(vdd) vwell isense ivdd
+.endc
+.end

@@ -1,0 +1,55 @@
+Cueban sequencer alone over two wake-ups at opposite PD phases
+Xdut vdd 0 clk pd ref_en bias_en ready cueban_sequencer
+Vdd vdd 0 {vdd}
+
+* CLOCK
+* Rising edges at 0.125 us plus multiples of 250 ns, 1 ns edges through the pin's source.
+Vclk clk_src 0 pulse(0 {vdd} 0.125u 1n 1n 124n 250n)
+Rclk clk_src clk 100
+Cclk clk 0 10f    ; clock wire past eight flops
+
+* PD
+* Each wake-up lasts 4.1 us, at least a period past READY. PD falls 1 ns after a rising edge, the
+* latest phase, and then 10 ns before one, the earliest that the first stage still takes.
+Vpd pd_src 0 pwl(0 {vdd}
++ 1.126u {vdd} 1.127u 0 5.226u 0 5.227u {vdd}
++ 5.864u {vdd} 5.865u 0 9.965u 0 9.966u {vdd})
+Rpd pd_src pd 100
+Cpd pd 0 10f    ; wire to eight reset pins and the first stage
+
+* REF_EN LOAD
+* The reference's enable inverter, its clamp pfet and its start-up nfet, as in the macro.
+XMEP enb ref_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26    ; enable inverter, as in the reference
+XMEN enb ref_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42         ; as in the reference
+XMCN 0 enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; clamp nfet on the inverter, gate load only
+XMCP vdd ref_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; clamp pfet, gate load only
+XMSE 0 ref_en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58               ; start-up enable, gate load only
+Cref ref_en 0 20f    ; wire across the reference
+
+* BIAS_EN LOAD
+* The core's two minimum inverters, one at the gate clamp and one at the well clamp.
+XMPG bias_g bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
+XMNG bias_g bias_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; minimum inverter
+XMPW bias_w bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
+XMNW bias_w bias_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; minimum inverter
+Cbias_g bias_g 0 2f    ; gate of the 2 um clamp
+Cbias_w bias_w 0 1f    ; gate of the 1 um clamp
+Cbias bias_en 0 30f    ; wire into the core
+
+* READY LOAD
+Cready ready 0 50f    ; pin and its wire
+
+* Truncation tolerance of 1 rather than 7. At the default, ngspice crosses a flop's D transition
+* in steps of about 1.5 ns, and its latch nodes then flip or fail to flip with either integration
+* method, so that a step comes at a wrong edge.
+.option trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(clk) v(pd) v(ref_en) v(bias_en) v(ready)
+tran 50n 10u
+wrdata sequencer.txt v(vdd) v(clk) v(pd) v(ref_en) v(bias_en) v(ready)
+.endc
+.end

@@ -1,0 +1,200 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.sequencer import COLUMNS, STEPS, sequencer_figures
+from measure.spice import read_wrdata
+
+ROOT = Path(__file__).parents[1]
+VDD = 1.1
+EDGE = 1e-9
+PERIOD = 250e-9
+FIRST_EDGE = 125e-9
+WAKE = 4.1e-6
+FALLS = (1.126e-6, 5.687e-6, 10.251e-6)
+STOP = 15e-6
+BENCH_STOP = 10e-6  # s, the bench's run
+BENCH_FALLS = (1.126e-6, 5.865e-6)  # s, the bench's PD falls
+DELAYS = {"v(ref_en)": 2.5e-9, "v(bias_en)": 2.8e-9, "v(ready)": 3.5e-9}
+
+
+def ramps(time, changes, start_high=False):
+    # Each change is a (time, rising) pair whose ramp lasts EDGE and crosses half VDD at time + EDGE / 2.
+    level = np.full_like(time, VDD if start_high else 0.0)
+    for at, rising in changes:
+        part = np.clip((time - at) / EDGE, 0, 1) * VDD
+        level += part if rising else -part
+    return level
+
+
+def clock_edges(stop=STOP, period=PERIOD):
+    return FIRST_EDGE + period * np.arange(int((stop - FIRST_EDGE) / period) + 1)
+
+
+def waveforms(falls=FALLS, delays=DELAYS, moves=None, drops=None, stuck=(), stop=STOP, period=PERIOD, wake=WAKE):
+    # moves shifts a step by whole edges, {(wake-up, name): edges}, and None there removes the step. drops holds
+    # (wake-up, name, seconds after the step, seconds low) for an output that falls and comes back. An output in
+    # stuck is high from the start until the first wake-up ends.
+    moves = moves or {}
+    drops = drops or []
+    rises = clock_edges(stop, period)
+    breaks = [rises, rises + EDGE, rises + period / 2, rises + period / 2 + EDGE]
+    changes = {"v(pd)": [], **{name: [] for name in STEPS}}
+    for index, fall in enumerate(falls):
+        rise = fall + wake
+        changes["v(pd)"] += [(fall - EDGE / 2, False), (rise - EDGE / 2, True)]
+        after = rises[rises + EDGE / 2 > fall]
+        for name, count in STEPS.items():
+            shift = moves.get((index, name), 0)
+            if shift is None:
+                continue
+            crossing = after[count - 1 + shift] + EDGE / 2 + delays[name]
+            start = 0.0 if index == 0 and name in stuck else crossing - EDGE / 2
+            changes[name] += [(start, True), (rise + 1e-9, False)]
+            for wake_index, dropped, later, low in drops:
+                if (wake_index, dropped) == (index, name):
+                    changes[name] += [(start + later, False), (start + later + low, True)]
+
+    points = [np.linspace(0, stop, 2001)] + breaks
+    for name in changes:
+        for at, _ in changes[name]:
+            points += [np.array([at, at + EDGE])]
+    time = np.unique(np.clip(np.concatenate(points), 0, stop))
+    clock = ramps(time, [(at, True) for at in rises] + [(at + period / 2, False) for at in rises])
+    table = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(clk)": clock}
+    table["v(pd)"] = ramps(time, changes["v(pd)"], start_high=True)
+    for name in STEPS:
+        table[name] = ramps(time, changes[name])
+    return table
+
+
+def write(folder, table, names=("time", *COLUMNS)):
+    path = folder / "sequencer.txt"
+    np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.12e", header=" ".join(names),
+               comments="")
+    return path
+
+
+def measured(folder, **changes):
+    return sequencer_figures(read_wrdata(write(folder, waveforms(**changes)), COLUMNS, scale="time"))
+
+
+def post(folder):
+    environment = os.environ | {"PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "sequencer_post.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+# KNOWN ANSWERS
+def test_steps_on_time_give_the_slowest_output_delay(tmp_path):
+    found = measured(tmp_path)
+    assert found["worst_offset"] == pytest.approx(3.5e-9 / PERIOD, abs=1e-4)
+    assert found["wrong_wakeups"] == 0
+    assert found["wakeups"] == 3
+
+
+def test_offset_is_in_periods(tmp_path):
+    found = measured(tmp_path, period=125e-9)
+    assert found["worst_offset"] == pytest.approx(3.5e-9 / 125e-9, abs=1e-4)
+
+
+def test_early_bias_step_reads_about_one_period(tmp_path):
+    found = measured(tmp_path, moves={(1, "v(bias_en)"): -1})
+    assert found["worst_offset"] == pytest.approx(1 - 2.8e-9 / PERIOD, abs=1e-4)
+    assert found["wrong_wakeups"] == 1
+
+
+def test_late_ready_reads_about_one_period(tmp_path):
+    found = measured(tmp_path, moves={(2, "v(ready)"): 1})
+    assert found["worst_offset"] == pytest.approx(1 + 3.5e-9 / PERIOD, abs=1e-4)
+    assert found["wrong_wakeups"] == 1
+
+
+def test_early_reference_on_the_first_edge(tmp_path):
+    found = measured(tmp_path, moves={(0, "v(ref_en)"): -1})
+    assert found["worst_offset"] == pytest.approx(1 - 2.5e-9 / PERIOD, abs=1e-4)
+
+
+def test_missing_ready_reads_the_rest_of_the_wakeup(tmp_path):
+    found = measured(tmp_path, moves={(0, "v(ready)"): None})
+    edges = clock_edges() + EDGE / 2
+    intended = edges[edges > FALLS[0]][14]
+    assert found["worst_offset"] == pytest.approx((FALLS[0] + WAKE - intended) / PERIOD, abs=1e-4)
+    assert found["wrong_wakeups"] == 1
+
+
+def test_bias_dropped_by_a_reset_reads_late(tmp_path):
+    # an early BIAS_EN that the legality check clears and that comes back four edges later
+    found = measured(tmp_path, drops=[(0, "v(bias_en)", 10e-9, 4 * PERIOD)])
+    assert found["worst_offset"] == pytest.approx(4 + (2.8e-9 + 10e-9) / PERIOD, abs=1e-4)
+    assert found["wrong_wakeups"] == 1
+
+
+def test_output_high_before_pd_falls_reads_early(tmp_path):
+    found = measured(tmp_path, stuck=["v(ready)"])
+    edges = clock_edges() + EDGE / 2
+    intended = edges[edges > FALLS[0]][14]
+    assert found["worst_offset"] == pytest.approx((intended - FALLS[0]) / PERIOD, abs=1e-4)
+    assert found["wrong_wakeups"] == 1
+
+
+@pytest.mark.parametrize("order", [(0, 2), (2, 0)])
+def test_worst_is_the_same_in_either_order(tmp_path, order):
+    early, late = order
+    found = measured(tmp_path, moves={(early, "v(ref_en)"): -1, (late, "v(bias_en)"): 2})
+    assert found["worst_offset"] == pytest.approx(2 + 2.8e-9 / PERIOD, abs=1e-4)
+    assert found["wrong_wakeups"] == 2
+
+
+# BROKEN INPUT
+@pytest.mark.parametrize("spoil, words", [
+    (lambda table: table.update({"v(pd)": np.full_like(table["time"], VDD)}), "PD never falls"),
+    (lambda table: table.update({"v(pd)": np.where(table["time"] < 1e-6, VDD, 0.0)}), "never rises again"),
+    (lambda table: table.update({"v(clk)": np.zeros_like(table["time"])}), "fewer than"),
+    (lambda table: table.update({"v(clk)": table["v(clk)"] * (table["time"] < 3e-6)
+                                 + table["v(clk)"] * (table["time"] > 3.3e-6)}), "evenly spaced"),
+    (lambda table: table.update({"v(vdd)": np.zeros_like(table["time"])}), "not positive"),
+])
+def test_broken_run_fails(tmp_path, spoil, words):
+    table = waveforms()
+    spoil(table)
+    with pytest.raises(MeasureError, match=words):
+        sequencer_figures(read_wrdata(write(tmp_path, table), COLUMNS, scale="time"))
+
+
+def test_wakeup_too_short_for_ready_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot be judged"):
+        measured(tmp_path, wake=3.7e-6)
+
+
+# POST SCRIPT
+def test_sequencer_post_prints_known_figures(tmp_path):
+    write(tmp_path, waveforms(falls=BENCH_FALLS, stop=BENCH_STOP))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = {name.strip(): float(value) for name, value in (line.split("=") for line in result.stdout.splitlines())}
+    assert found == pytest.approx({"worst_offset": 3.5e-9 / PERIOD, "wrong_wakeups": 0, "wakeups": 2}, abs=1e-4)
+
+
+def test_sequencer_post_fails_on_a_run_stopped_short(tmp_path):
+    write(tmp_path, waveforms(falls=BENCH_FALLS[:1], stop=8e-6))
+    result = post(tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "did not finish" in result.stderr
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda path: path.unlink(),
+    lambda path: path.write_text(path.read_text()[:-40]),
+    lambda path: path.write_text(path.read_text().replace("e-0", "e-O", 1)),
+    lambda path: path.write_text(path.read_text().replace("v(bias_en)", "v(bias)")),
+])
+def test_sequencer_post_fails_on_bad_input(tmp_path, spoil):
+    spoil(write(tmp_path, waveforms(falls=BENCH_FALLS, stop=BENCH_STOP)))
+    result = post(tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
