@@ -59,7 +59,7 @@ test: setup build
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 results: setup
-	python scripts/results_table.py build/signoff/cueban README.md --config signoff/cueban.toml
+	for config in $(CONFIGS); do python scripts/results_table.py $$config README.md || exit 1; done
 
 # CORNER RECORDS
 CROSSING_BENCHES := rf bodybias startup sleep wakeup sequencer

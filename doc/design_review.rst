@@ -3,8 +3,10 @@ Design review
 
 Faults 1 to 7 were found by reading the plan against the specification, by hand calculation.
 Cases 8 to 10 came from a second reading of the plan, and we reproduced 8 and 10 in ngspice before
-changing anything. The table keeps the failing case, its severity, what we changed, and the run or
-test that covers it. Rows and benches are those of ``signoff/cueban.toml``.
+changing anything. Cases 11 to 19 came from the review of the first landing, which read the plan
+for the drawn core, the model and the sequencer, and ran a 200-seed mismatch run at tt. The tables
+keep the failing case, its severity, what we changed, and the run or test that covers it. Rows and
+benches are those of ``signoff/cueban.toml`` and ``signoff/cueban_core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +28,8 @@ test that covers it. Rows and benches are those of ``signoff/cueban.toml``.
      - critical
      - VWELL comes from a divider with a Thevenin resistance of 196 kohm, so it settles within
        10 mV by 1.12 to 1.34 us after PD falls, about 0.35 us at most after BIAS_EN.
-     - ``wakeup_settling`` and ``ready_after_settling`` at every corner. The kit's pw2dn diode could
-       not be simulated (see ``doc/notes/pw2dn_leak.rst``) and is listed as pending.
+     - ``wakeup_settling`` and ``ready_after_settling`` at every corner, with the well junction of
+       the drawn p-well carried in ``cueban_analog`` (see ``doc/notes/pw2dn_leak.rst``)
    * - 3
      - A 1 ms supply ramp of the whole macro with its clock running takes about 100 minutes a corner.
      - critical
@@ -69,9 +71,10 @@ test that covers it. Rows and benches are those of ``signoff/cueban.toml``.
      - M1 and its replica are placed common-centroid in one well but belong to two cells that are
        checked apart, so neither layout can match its own netlist.
      - serious
-     - The drawn core is to be one cell with one netlist holding M1, M2, the MIMs, the gate-bias
-       mirror and the body-bias generator.
-     - Not built yet. The rule stands in the layout's pending row.
+     - The drawn core is one cell with one netlist holding M1, M2, the MIMs, the gate-bias mirror
+       and the body-bias generator.
+     - The drawn cell ``cueban_core`` with its netlist ``ip/cueban_core.sp``, matched by LVS in
+       ``signoff/cueban_core.toml``
    * - 10
      - ngspice's .noise puts the source at the circuit's temperature. At 70 C a reading of 5.4 dB is
        really 5.9 dB for a 290 K source, so a 5.5 dB limit passes wrongly.
@@ -80,3 +83,78 @@ test that covers it. Rows and benches are those of ``signoff/cueban.toml``.
        noise figure is referred to a 290 K source at every corner.
      - pytest pad cases at 16.85 C and 70 C, a known 5.93 dB case, and ``noise_reference`` at every
        corner
+
+The review of the first landing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A model whose series RLC and transconductance are fitted to the S-parameters at 1.4 GHz
+       reproduces S21 there exactly, so its agreement with the transistors checks nothing.
+     - critical
+     - The model is to take its parameters from block runs other than the compared figure, and its
+       own S21 is to get a row.
+     - Not built yet. The model, its rows and its fault stand in ``signoff/pending``.
+   * - 12
+     - Once the core is drawn, benches simulate its extracted netlist, so a fault that patches only
+       the core's schematic moves nothing.
+     - critical
+     - The circuit fault sits in the reference, which stays schematic. The layout fault patches the
+       layout script and is rebuilt with ``make layout``.
+     - Faults ``startup_enable_inverted.patch`` (``reference_startup``) and
+       ``core_deep_nwell_missing.patch`` (``lvs``), both run in CI
+   * - 13
+     - Dropping PD from the first synchroniser stage's data input changes nothing in RTL, so as a
+       logic fault it is never caught.
+     - serious
+     - The logic fault is to change a step count or an output decode. The PD-phase hazard stays
+       with the transistor wake-up bench.
+     - ``wakeup_settling`` with PD falling 1 ns after a rising edge. The logic fault is not built
+       yet.
+   * - 14
+     - With PD high from time zero and no clock, ``posedge PD`` never fires in Icarus, so a correct
+       sequencer leaves its outputs unknown.
+     - serious
+     - The reset test is to start with PD low and raise it after a few ns.
+     - ``sleep_ready_low`` covers power-up with PD high. The Icarus reset test is not built yet.
+   * - 15
+     - Active power over 200 seeds at tt has a standard deviation of 10%, one sample above 1.0 mW
+       and a mean plus three standard deviations of 1.006 mW.
+     - critical
+     - A four-finger replica at M1's current density with IGB of 72 uA (see
+       ``doc/notes/replica_mismatch.rst``).
+     - ``active_power_mismatch``, and ``make mismatch`` (``doc/mismatch.rst``)
+   * - 16
+     - Rollett K above 1 alone does not prove unconditional stability.
+     - serious
+     - The Edwards and Sinsky mu factor from 0.1 to 10 GHz, with K taken from scikit-rf.
+     - ``stability_mu`` at every corner, and pytest cases with K above 1 and mu below 1
+   * - 17
+     - No bench raises PD again during a wake-up.
+     - serious
+     - A transistor bench raises PD 1 us into a wake-up for 1 us.
+     - ``interrupt_ready_low``, ``interrupt_settling`` and ``interrupt_ready_after_settling``
+       (interrupt bench) at every corner
+   * - 18
+     - ``signoff sim`` from a plain shell stops with "No module named 'measure'".
+     - minor
+     - ``make setup`` installs the measurement package into the virtual environment as an editable
+       package.
+     - ``signoff sim`` from a shell with only the environment active
+   * - 19
+     - In 4 of 200 seeds the transistor-level sequencer lost a wake-up, because the BIAS_EN flop
+       appeared to take the new step's decode one edge early.
+     - critical
+     - No hold race in the circuit. At ngspice's default truncation tolerance a closed latch node
+       flipped within one coarse time step. With a 10 ps step every master closes 0.8 ns after the
+       edge and the earliest D change comes 1.8 ns after it. Every bench that runs the sequencer in
+       transient uses a trtol of 1, and the RTL and netlist are unchanged (see
+       ``doc/notes/sequencer_time_steps.rst``).
+     - ``sequencer_steps_mismatch`` over 200 seeds at tt

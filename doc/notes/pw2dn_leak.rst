@@ -11,7 +11,15 @@ then conducts about 1.4 uS per 25 um² to ground whatever its bias. A plain leve
 same rs does the same, and one with rs of 1 ohm does not. The kit's pw2nd diode has the same
 structure, so none of these diodes serves a DC run here.
 
-Fix: the diode is left out of ``cueban_body_bias``. The capacitance that goes with it is about
-0.1 pF, which adds about 20 ns to VWELL's 196 kohm time constant against a settling margin of about
-1 us. The missing junction is listed in ``signoff/pending`` until it is carried in another form,
-and the extracted layout will bring the overlap back as capacitance.
+Fix: the junction is carried one level up, in ``cueban_analog``, as the kit's variant of the model
+without series resistance (``libs.tech/ngspice/parasitics``), with the area and edge of the input
+device's drawn p-well (272.5 um² and 71.5 um, from the layout script). That variant takes its
+junction multipliers as parameters, so ``ip/cueban_well_junction.sp`` maps the combined library's
+corner values onto them. It cannot sit inside the drawn core, because Magic extracts no such
+junction and LVS would fail. A scratch run (not kept) of the reference and the schematic core at tt,
+ff_cold and ss_hot with this diode on VWELL gave the same VWELL as without it (0.386 V at tt), so
+it does not leak.
+
+Magic extracts the overlap of the p-well and the deep n-well as a plain 38 fF from VWELL to VDD,
+about a third of the junction's, so the two together overstate the well capacitance by about that
+much, which lengthens VWELL's settling a little.
