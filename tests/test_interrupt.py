@@ -1,8 +1,4 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,8 +6,8 @@ import pytest
 from measure import MeasureError
 from measure.spice import read_wrdata
 from measure.wakeup import COLUMNS, interrupt_figures
+from tables import run_post, write_table
 
-ROOT = Path(__file__).parents[1]
 VDD = 1.1
 EDGE = 1e-9
 FIRST_FALL = 1e-6
@@ -54,10 +50,7 @@ def waveforms(ready_after=3.6e-6, ready_pulse=None, pd_rise=PD_RISE, stop=RUN_TI
 
 
 def write(folder, table, names=("time", *COLUMNS)):
-    path = folder / "interrupt.txt"
-    np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.9e", header=" ".join(names),
-               comments="")
-    return path
+    return write_table(folder / "interrupt.txt", table, names)
 
 
 def measured(folder, **changes):
@@ -65,9 +58,7 @@ def measured(folder, **changes):
 
 
 def post(folder):
-    environment = os.environ | {"PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "interrupt_post.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_post("interrupt_post.py", folder)
 
 
 # KNOWN ANSWERS

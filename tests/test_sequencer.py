@@ -1,16 +1,11 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import MeasureError
 from measure.sequencer import COLUMNS, STEPS, sequencer_figures
 from measure.spice import read_wrdata
+from tables import run_post, write_table
 
-ROOT = Path(__file__).parents[1]
 VDD = 1.1
 EDGE = 1e-9
 PERIOD = 250e-9
@@ -74,10 +69,7 @@ def waveforms(falls=FALLS, delays=DELAYS, moves=None, drops=None, stuck=(), stop
 
 
 def write(folder, table, names=("time", *COLUMNS)):
-    path = folder / "sequencer.txt"
-    np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.12e", header=" ".join(names),
-               comments="")
-    return path
+    return write_table(folder / "sequencer.txt", table, names)
 
 
 def measured(folder, **changes):
@@ -85,9 +77,7 @@ def measured(folder, **changes):
 
 
 def post(folder):
-    environment = os.environ | {"PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "sequencer_post.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_post("sequencer_post.py", folder)
 
 
 # KNOWN ANSWERS

@@ -1,8 +1,4 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,8 +7,8 @@ from measure import MeasureError
 from measure.settling import crossings, settling_time, window_mean
 from measure.spice import read_wrdata
 from measure.wakeup import COLUMNS, RUN_TIME, wakeup_figures
+from tables import run_post, write_table
 
-ROOT = Path(__file__).parents[1]
 VDD = 1.1
 EDGE = 1e-9
 PD_FALL = 1e-6 + EDGE / 2  # 50% point of the PD edge
@@ -45,10 +41,7 @@ def waveforms(ready_after=3.6e-6, well_delay=0.5e-6, well_tau=0.2e-6, glitch_at=
 
 
 def write(folder, table, names=("time", *COLUMNS)):
-    path = folder / "wakeup.txt"
-    np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.9e", header=" ".join(names),
-               comments="")
-    return path
+    return write_table(folder / "wakeup.txt", table, names)
 
 
 def measured(folder, **changes):
@@ -56,9 +49,7 @@ def measured(folder, **changes):
 
 
 def post(folder):
-    environment = os.environ | {"PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "wakeup_post.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_post("wakeup_post.py", folder)
 
 
 # BUILDING BLOCKS
