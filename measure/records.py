@@ -9,6 +9,7 @@ from measure.spice import NUMBER
 
 TYPICAL = "tt"
 FIGURE = re.compile(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER.pattern})(\s.*)?")
+SUFFIXES = {"db": "dB", "dbm": "dBm", "ua": "uA", "ma": "mA", "us": "us", "ns": "ns", "v": "V", "mw": "mW"}
 
 
 # ROWS OF THE CONFIGURATION
@@ -28,6 +29,12 @@ def limit_text(row):
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
     return " and ".join(parts)
+
+
+def figure_unit(figure, rows):
+    units = [row["unit"] for row in rows if row["figure"] == figure and "unit" in row]
+    suffix = re.search(r"_([a-z]+)$", figure)
+    return units[0] if units else SUFFIXES.get(suffix[1] if suffix else "", "")
 
 
 def meets(row, value):

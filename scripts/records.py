@@ -4,12 +4,14 @@ import argparse
 import re
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
 from measure import MeasureError
-from measure.records import TYPICAL, applies, limit_text, meets, run_figures, spec_rows, spread, status
+from measure.records import (TYPICAL, applies, figure_unit, limit_text, meets, run_figures, spec_rows, spread,
+                             status)
 
 BASE = "signoff/cueban.toml"
 CROSSING_CONFIG = "build/crossings/cueban_crossings.toml"
@@ -51,13 +53,25 @@ def write_crossings():
     Path(CROSSING_CONFIG).write_text("\n".join(lines))
 
 
-def run_record(command):
+def run_log(command):
     log = Path(command[-1]) / "sim.log"
     if not log.is_file():
-        return f"``{' '.join(command)}``, not run", "not run"
+        return None, "not run"
     stamp = datetime.fromtimestamp(log.stat().st_mtime, timezone.utc)
     notes = re.findall(r"^Not a sign-off\. (.+?); runs in ", log.read_text(), re.MULTILINE)
-    return f"``{' '.join(command)}``, {stamp:%Y-%m-%d %H:%M} UTC", notes[-1] if notes else "not reported"
+    return stamp, notes[-1] if notes else "not reported"
+
+
+def ended(commands):
+    stamps = sorted(stamp for stamp, _ in map(run_log, commands) if stamp)
+    if not stamps:
+        return "No run has left a log."
+    first, last, runs = stamps[0], stamps[-1], "The runs" if len(commands) > 1 else "The run"
+    if f"{first:%Y-%m-%d %H:%M}" == f"{last:%Y-%m-%d %H:%M}":
+        return f"{runs} ended on {first:%Y-%m-%d} at {first:%H:%M} UTC."
+    if first.date() == last.date():
+        return f"{runs} ended on {first:%Y-%m-%d} between {first:%H:%M} and {last:%H:%M} UTC."
+    return f"{runs} ended between {first:%Y-%m-%d %H:%M} and {last:%Y-%m-%d %H:%M} UTC."
 
 
 # FIGURES AGAINST ROWS
@@ -66,65 +80,130 @@ def limit_cell(row):
     return f"{'mean + 3 sd ' if row.get('bound') else ''}{limit_text(row)}{unit}"
 
 
-def datasheet(rows):
-    texts = []
-    for row in rows:
-        place = "over mismatch" if row.get("samples") else "only"
-        texts.append(f"{limit_cell(row)} at {', '.join(row.get('corners', [TYPICAL]))} {place} ({row['name']})")
-    return "; ".join(texts) or "none"
-
-
-def shown(value, unit):
+def shown(value, unit=""):
     return f"{value:.5g} {unit}".strip()
 
 
-def results(runs, rows):
-    table, problems = [], []
-    for corner, bench, count, run in runs:
-        made = run_record(run)[0]
+def series(items):
+    return " and ".join([", ".join(items[:-1]), items[-1]] if len(items) > 1 else items)
 
-        def line(figure, numbers, limit, met, state, problem=None):
-            numbers = numbers or [""] * (4 if count else 1)
-            table.append([corner, figure, *numbers, limit, met, state] if count else
-                         [corner, figure, *numbers, limit, state, made])
-            if problem:
-                problems.append(f"{figure} at {corner} {problem}")
 
+def figure_names(bench, found, rows):
+    read = [row["figure"].split(".", 1)[1] for row in rows if row["figure"].startswith(f"{bench}.")]
+    return list(dict.fromkeys([*(name for figures in found for name in figures), *read])), read
+
+
+def recorded_note(bench, names, corners, rows, sampled):
+    judged, plain, notes = [], [], []
+    for name in names:
+        related = [row for row in rows if row["figure"] == f"{bench}.{name}"]
+        applying = [row for row in related if any(applies(row, corner, sampled) for corner in corners)]
+        for row in applying:
+            where = [corner for corner in corners if applies(row, corner, sampled)]
+            only = "" if len(where) == len(corners) else f", at {', '.join(where)} only"
+            judged.append(f"``{name}`` against {row['name']} ({limit_cell(row)}{only})")
+        if related and not applying:
+            places = [f"{row['name']} ({limit_cell(row)} {'over mismatch at' if row.get('samples') else 'at'} "
+                      f"{', '.join(row.get('corners', [TYPICAL]))}{'' if row.get('samples') else ' only'})"
+                      for row in related]
+            notes.append(f"We record ``{name}`` for the datasheet, against {series(places)}.")
+        elif not related:
+            plain.append(f"``{name}``")
+    if plain:
+        notes.append(f"We record {series(plain)}, which no row reads.")
+    return judged, " ".join(notes)
+
+
+# TABLES
+def crossing_cell(figure, corner, figures, read, rows, problems):
+    name = figure.split(".", 1)[1]
+    if name not in figures:
+        if name in read:
+            problems.append(f"``{figure}`` at {corner} failed, signoff printed no value")
+            return "failed"
+        return "not printed"
+    value, marks = figures[name], []
+    for row in rows:
+        if row["figure"] == figure and applies(row, corner, sampled=False) and not meets(row, value):
+            marks.append(status(row, value))
+            if not row.get("stretch"):
+                problems.append(f"``{figure}`` at {corner} missed {limit_cell(row)} ({row['name']}) with "
+                                f"{shown(value, row.get('unit', ''))}")
+    mark = "missed" if "missed" in marks else marks[0] if marks else ""
+    return f"{shown(value)} {mark}".strip()
+
+
+def crossing_table(bench, runs, rows, problems):
+    found = {}
+    for corner, _, _, run in runs:
         try:
-            found = run_figures(run[-1], bench, corner, count)
+            found[corner] = run_figures(run[-1], bench, corner, 0)[0]
         except MeasureError as error:
-            line(bench, [], "", "", f"failed, {error}", f"failed, {error}")
-            continue
-        read = [row["figure"].split(".", 1)[1] for row in rows if row["figure"].startswith(f"{bench}.")]
-        for name in dict.fromkeys([*(name for figures in found for name in figures), *read]):
-            figure, related = f"``{bench}.{name}``", [row for row in rows if row["figure"] == f"{bench}.{name}"]
-            unit = related[0].get("unit", "") if related else ""
-            values = [figures[name] for figures in found if name in figures]
-            if len(values) < len(found):
-                missing = f"failed, {len(found) - len(values)} of {len(found)} runs printed no value"
-                line(figure, [], "", "", missing, missing)
-                continue
+            found[corner] = None
+            problems.append(f"{bench} at {corner} failed, {error}")
+    names, read = figure_names(bench, [figures for figures in found.values() if figures], rows)
+    lines = [[corner, *(crossing_cell(f"{bench}.{name}", corner, figures, read, rows, problems) if figures
+                        else "failed" for name in names or ["figures"])] for corner, figures in found.items()]
+    units = [figure_unit(f"{bench}.{name}", rows) for name in names]
+    header = [["Crossing", *(names or ["Figures"])], ["", *(f"({unit})" if unit else "" for unit in units)]]
+    judged, note = recorded_note(bench, names, list(found), rows, sampled=False)
+    judging = f"At every crossing we judge {series(judged)}." if judged else "No row applies at a crossing."
+    return "\n\n".join([heading(f"{bench} testbench", "~"),
+                        paragraph(f"Each crossing runs the command below. {ended([run for *_, run in runs])} ::"),
+                        f"    {' '.join(command(bench, 'CROSSING', 0, 1))}", paragraph(f"{judging} {note}"),
+                        table(header if any(units) else header[:1], lines)])
 
-            judging = [row for row in related if applies(row, corner, sampled=bool(count))]
-            for row in judging:
-                limit = f"{limit_cell(row)} ({row['name']})"
-                numbers, judged = values, values[0]
-                if count:
-                    mean, deviation, worst, bound = spread(values, "min" if "min" in row else "max")
-                    numbers, judged = [mean, deviation, worst, bound], bound if row.get("bound") else worst
-                met = f"{sum(meets(row, value) for value in values)} of {count}"
-                miss = f"missed {limit} with {shown(judged, unit)}" + (f", {met} samples met it" if count else "")
-                line(figure, [shown(number, unit) for number in numbers], limit, met, status(row, judged),
-                     miss if status(row, judged) == "missed" else None)
 
-            if not judging:
-                numbers = [shown(values[0], unit)]
-                if count:
-                    low, high = spread(values, "min"), spread(values, "max")
-                    numbers = [shown(low[0], unit), shown(low[1], unit)]
-                    numbers += [f"{shown(low[index], unit)} to {shown(high[index], unit)}" for index in (2, 3)]
-                line(figure, numbers, datasheet(related), "", "recorded for the datasheet" if related else "recorded")
-    return table, problems
+def mismatch_line(bench, name, corner, count, found, rows, problems):
+    figure, unit = f"{bench}.{name}", figure_unit(f"{bench}.{name}", rows)
+    values = [figures[name] for figures in found if name in figures]
+    if len(values) < len(found):
+        missing = f"failed, {len(found) - len(values)} of {len(found)} samples printed no value"
+        problems.append(f"``{figure}`` at {corner} {missing}")
+        return [[f"``{name}``", unit, *[""] * 6, "failed"]]
+
+    groups = {}
+    for row in rows:
+        if row["figure"] == figure and applies(row, corner, sampled=True):
+            groups.setdefault((limit_cell(row), bool(row.get("stretch"))), []).append(row)
+    lines = []
+    for (limit, _), group in groups.items():
+        row = group[0]
+        mean, deviation, worst, bound = spread(values, "min" if "min" in row else "max")
+        judged = bound if row.get("bound") else worst
+        met, state = f"{sum(meets(row, value) for value in values)} of {count}", status(row, judged)
+        limit = f"{limit} ({', '.join(each['name'] for each in group)})"
+        if state == "missed":
+            problems.append(f"``{figure}`` at {corner} missed {limit} with {shown(judged, unit)}, {met} samples met it")
+        lines.append([f"``{name}``", unit, *map(shown, (mean, deviation, worst, bound)), limit, met, state])
+    if not groups:
+        low, high = spread(values, "min"), spread(values, "max")
+        ranges = [f"{shown(low[index])} to {shown(high[index])}" for index in (2, 3)]
+        lines.append([f"``{name}``", unit, shown(low[0]), shown(low[1]), *ranges, "", "", "recorded"])
+    return lines
+
+
+def mismatch_table(bench, corner, count, run, rows, problems):
+    stamp, netlists = run_log(run)
+    made = (f"We ran the command below. {ended([run])} Its netlists are those that signoff reports as "
+            f"\"{netlists}\". ::" if stamp else "The command below has left no log. ::")
+    parts = [heading(f"{bench} testbench at {corner}", "~"), paragraph(made), f"    {' '.join(run)}"]
+    try:
+        found = run_figures(run[-1], bench, corner, count)
+    except MeasureError as error:
+        problems.append(f"{bench} at {corner} failed, {error}")
+        return "\n\n".join([*parts, paragraph(f"The run failed, because {error}.")])
+    names, _ = figure_names(bench, found, rows)
+    lines = []
+    for name in names:
+        try:
+            lines += mismatch_line(bench, name, corner, count, found, rows, problems)
+        except MeasureError as error:
+            problems.append(f"``{bench}.{name}`` at {corner} failed, {error}")
+            lines.append([f"``{name}``", "", *[""] * 6, "failed"])
+    header = ["Figure", "Unit", "Mean", "SD", "Worst", "Mean ± 3 sd", "Limit", "Met by", "Status"]
+    note = recorded_note(bench, names, [corner], rows, sampled=True)[1]
+    return "\n\n".join(part for part in [*parts, table([header], lines), paragraph(note)] if part)
 
 
 # DOCUMENTS
@@ -136,76 +215,86 @@ def planned(record, benches, samples, jobs):
 
 
 def crossings(benches, runs):
-    table, problems = results(runs, spec_rows(BASE))
+    rows, problems = spec_rows(BASE), []
+    tables = [crossing_table(bench, [each for each in runs if each[1] == bench], rows, problems) for bench in benches]
     corners = [[name, process, f"{vdd:.1f} V", f"{temp} C", passives or "typical"]
                for name, (process, vdd, temp, passives) in CROSSINGS.items()]
-    netlists = [[f"``{bench}``", "; ".join(sorted({run_record(run)[1] for _, each, _, run in runs if each == bench}))]
+    netlists = [[f"``{bench}``", ", ".join(sorted({run_log(run)[1] for _, each, _, run in runs if each == bench}))]
                 for bench in benches]
+    introduction = paragraph(f"""Before the corners count as closed, the Cueban specification asks that each
+        block's shortest testbench run once, outside CI, at the crossings that its ranges allow. The sign-off
+        corners pair the slow process with low supply and high resistance and capacitance, and the fast process
+        with the opposite, so we add the crossings below in ``{CROSSING_CONFIG}``, which includes ``{BASE}``
+        and is not run by CI.""")
     return f"""Crossings
 =========
 
-This document is generated by ``scripts/records.py`` (``make crossings``) from the runs named in its
-table. Edit the script, not this file.
+This document is generated by ``scripts/records.py`` (``make crossings``) from the runs named in it.
+Edit the script, not this file.
 
-Before the corners count as closed, the Cueban specification asks that each block's shortest testbench
-run once, outside CI, at the crossings that its ranges allow. The sign-off corners pair the slow process
-with low supply and high resistance and capacitance, and the fast process with the opposite, so we
-add the crossings below in ``{CROSSING_CONFIG}``, which includes ``{BASE}``
-and is not run by CI.
+{introduction}
 
-{list_table(["Crossing", "Process", "Supply", "Temperature", "Resistors and capacitors"], corners)}
+{table([["Crossing", "Process", "Supply", "Temperature", "Resistors and capacitors"]], corners)}
 
-Each testbench runs once at each crossing with ``signoff sim ... --samples 0``, on these netlists.
+Each testbench runs once at each crossing with ``--samples 0``, on the netlists that signoff reports.
 
-{list_table(["Testbench", "Netlists"], netlists)}
+{table([["Testbench", "Netlists"]], netlists)}
 
 Every figure is the value that signoff prints for the testbench at the crossing, to five digits. A row
-that holds at every corner judges its figure. A row stated at named corners only (active power at
-typical) or over mismatch only does not apply at a crossing, so its figure is recorded for the datasheet
-with the row beside it. A run that failed, or a figure that a row reads and signoff did not print, is
-written as failed.
+that holds at every corner judges its figure, and a value that misses it is marked as missed. A row
+stated at named corners only (active power at typical) or over mismatch only does not apply at a
+crossing, so its figure is recorded for the datasheet. A run that failed, or a figure that a row reads
+and signoff did not print, is written as failed.
 
-{report(problems, "Every figure that a row judges met its row at every crossing, and every run finished.",
-        ["Crossing", "Figure", "Value", "Limit", "Status", "Run"], table)}
+{report(problems, "Every figure that a row judges met its row at every crossing, and every run finished.")}
+
+{(2 * chr(10)).join(tables)}
 """, problems
 
 
 def mismatch(benches, runs):
-    table, problems = results(runs, spec_rows(BASE) + [TARGET])
-    listed = [[f"``{bench}``", corner, str(count), *run_record(run)] for corner, bench, count, run in runs]
+    rows, problems = spec_rows(BASE) + [TARGET], []
+    tables = [mismatch_table(bench, corner, count, run, rows, problems) for corner, bench, count, run in runs]
     counts = " and ".join(dict.fromkeys(f"{count} at {corner}" for corner, _, count, _ in runs))
+    introduction = paragraph(f"""We run the {series(benches)} testbenches of ``{BASE}`` over fixed-seed
+        mismatch samples, {counts}. A sample's figures are the lines that its deck and post script print in its
+        run folder, which are the lines that signoff judges. Every sample must meet every row that applies to
+        its figure at that corner, and the tables give how many did. The worst sample and the three-sigma bound
+        lie toward the row's limit. A figure that no row judges there is given as its range. Active power is
+        stated at typical only, where its mean plus three standard deviations is also held to 0.95 mW, the
+        project's design target.""")
     return f"""Mismatch
 ========
 
-This document is generated by ``scripts/records.py`` (``make mismatch``) from the runs listed below.
+This document is generated by ``scripts/records.py`` (``make mismatch``) from the runs named in it.
 Edit the script, not this file.
 
-We run the {' and '.join(benches)} testbenches of ``{BASE}`` over fixed-seed mismatch samples,
-{counts}. A sample's figures are the lines that its deck and post script print in its run
-folder, which are the lines that signoff judges. Every sample must meet every row that applies to its
-figure at that corner, and the table gives how many did. The worst sample and the three-sigma bound lie
-toward the row's limit. A figure that no row judges there is given as its range. Active power is stated
-at typical only, where its mean plus three standard deviations is also held to 0.95 mW, the project's
-design target.
+{introduction}
 
-{list_table(["Testbench", "Corner", "Samples", "Run", "Netlists"], listed)}
+{report(problems, "Every sample met every row that applies to its figure, and every run finished.")}
 
-{report(problems, "Every sample met every row that applies to its figure, and every run finished.",
-        ["Corner", "Figure", "Mean", "SD", "Worst", "Mean ± 3 sd", "Limit", "Met by", "Status"], table)}
+{(2 * chr(10)).join(tables)}
 """, problems
 
 
-def list_table(header, lines):
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header, *lines]:
-        text += [f"   * - {line[0]}".rstrip()] + [f"     - {cell}".rstrip() for cell in line[1:]]
-    return "\n".join(text)
+def paragraph(text):
+    return textwrap.fill(" ".join(text.split()), 105, break_long_words=False, break_on_hyphens=False)
 
 
-def report(problems, clean, header, table):
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}"
+
+
+def table(header, lines):
+    widths = [max(len(line[column]) for line in [*header, *lines]) for column in range(len(header[0]))]
+    border = "  ".join("=" * width for width in widths)
+    text = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in [*header, *lines]]
+    return "\n".join([border, *text[:len(header)], border, *text[len(header):], border])
+
+
+def report(problems, clean):
     found = [f"- {problem}" for problem in problems] or [clean]
-    return "\n".join(["Misses and failures", "-------------------", "", *found, "", "Results", "-------", "",
-                      list_table(header, table)])
+    return "\n".join([heading("Misses and failures", "-"), "", *found, "", heading("Results", "-")])
 
 
 def corner_count(pair):

@@ -1,14 +1,17 @@
 import importlib.util
 import itertools
 import math
+import os
+import re
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from measure import MeasureError
-from measure.records import (applies, bench_figures, limit_text, meets, sample_figures, spec_rows, spread,
-                             status)
+from measure.records import (applies, bench_figures, figure_unit, limit_text, meets, sample_figures, spec_rows,
+                             spread, status)
 
 LOADER = importlib.util.spec_from_file_location("records", Path(__file__).parents[1] / "scripts" / "records.py")
 records = importlib.util.module_from_spec(LOADER)
@@ -119,6 +122,7 @@ def test_too_few_or_bad_samples_fail(values):
 def project(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff").mkdir()
+    (tmp_path / "doc").mkdir()
     (tmp_path / "signoff" / "cueban.toml").write_text(
         '[[spec]]\nname = "s21"\nfigure = "rf.s21_db"\nmin = 8\nunit = "dB"\n'
         '[[spec]]\nname = "s21_mismatch"\nfigure = "rf.s21_db"\nmin = 8\nsamples = 20\nunit = "dB"\n'
@@ -131,6 +135,34 @@ def sim_log(command, text):
     (Path(command[-1]) / "sim.log").write_text(text)
 
 
+def table_lines(text, first):
+    return [re.split(r"\s{2,}", line) for line in text.splitlines() if line.startswith(f"{first} ")]
+
+
+def test_units_come_from_the_row_or_the_name():
+    assert figure_unit("rf.s21_db", []) == "dB" and figure_unit("wakeup.vwell_v", []) == "V"
+    offset = {"figure": "sequencer.worst_offset", "unit": "periods"}
+    assert figure_unit("sequencer.worst_offset", [offset]) == "periods"
+    assert figure_unit("rf.s12_db", [{"figure": "rf.s12_db", "unit": "dBc"}]) == "dBc"
+    assert figure_unit("rf.k_min", []) == "" and figure_unit("startup.igb_fast_end", []) == ""
+
+
+def test_simple_table_and_run_times(tmp_path):
+    header = [["Crossing", "s21_db"], ["", "(dB)"]]
+    assert records.table(header, [["ss", "7.9 missed"]]) == (
+        "========  ==========\nCrossing  s21_db\n          (dB)\n========  ==========\n"
+        "ss        7.9 missed\n========  ==========")
+
+    commands = [["signoff", "--out", str(tmp_path / name)] for name in ("first", "second", "third")]
+    assert records.ended(commands) == "No run has left a log."
+    for command, stamp in zip(commands, [1798080900, 1798080780, 1798166400]):
+        sim_log(command, "")
+        os.utime(Path(command[-1]) / "sim.log", (stamp, stamp))
+    assert records.ended(commands[1:2]) == "The run ended on 2026-12-24 at 02:53 UTC."
+    assert records.ended(commands[:2]) == "The runs ended on 2026-12-24 between 02:53 and 02:55 UTC."
+    assert records.ended(commands) == "The runs ended between 2026-12-24 02:53 and 2026-12-25 02:40 UTC."
+
+
 def test_crossings_judge_report_and_fail(tmp_path, monkeypatch):
     project(tmp_path, monkeypatch)
     for crossing in records.CROSSINGS:
@@ -138,36 +170,85 @@ def test_crossings_judge_report_and_fail(tmp_path, monkeypatch):
         sim_log(records.command("wakeup", crossing, 0, 1), f"wakeup {crossing}: p_active_mw=1.2\n")
     sim_log(records.command("rf", "sf_cold_1v0", 0, 1), "rf sf_cold_1v0: s21_db=7.9, s12_db=-40\n")
     sim_log(records.command("rf", "fs_hot_1v2", 0, 1), "rf fs_hot_1v2: s12_db=-40\n")
+    sim_log(records.command("rf", "ss_cold_1v2", 0, 1), "rf ss_cold_1v2: s21_db=8.1\n")
     sim_log(records.command("wakeup", "ff_hot_1v0", 0, 1), "wakeup ff_hot_1v0: ngspice: timestep too small\n")
     benches = ["rf", "wakeup", "sequencer"]
     text, problems = records.crossings(benches, records.planned("crossings", benches, {}, 1))
     assert len(problems) == 3 + len(records.CROSSINGS)
     assert "``rf.s21_db`` at sf_cold_1v0 missed at least 8 dB (s21) with 7.9 dB" in problems
-    assert "``rf.s21_db`` at fs_hot_1v2 failed, 1 of 1 runs printed no value" in problems
+    assert "``rf.s21_db`` at fs_hot_1v2 failed, signoff printed no value" in problems
     assert any(problem.startswith("wakeup at ff_hot_1v0 failed") for problem in problems)
-    assert text.count("     - recorded for the datasheet") == len(records.CROSSINGS) - 1
-    assert text.count("     - met") == len(records.CROSSINGS) - 2
+    assert "sequencer at ff_hot_passives_high failed, build/crossings/sequencer.ff_hot_passives_high/sim.log" \
+           " is missing, so the run was not made" in problems
+
+    assert table_lines(text, "Crossing")[1] == ["Crossing", "s21_db", "s12_db"]
+    assert table_lines(text, "sf_cold_1v0")[1] == ["sf_cold_1v0", "7.9 missed", "-40"]
+    assert table_lines(text, "fs_hot_1v2")[1] == ["fs_hot_1v2", "failed", "-40"]
+    assert table_lines(text, "ss_cold_1v2")[1] == ["ss_cold_1v2", "8.1", "not printed"]
+    assert table_lines(text, "ff_hot_1v0")[2] == ["ff_hot_1v0", "failed"]
+    assert [line[1] for line in table_lines(text, "sf_hot_1v2")] == ["sf", "16.3", "1.2", "failed"]
+    assert re.search(r"^ +\(dB\) +\(dB\)$", text, re.MULTILINE) and re.search(r"^ +\(mW\)$", text, re.MULTILINE)
+
+    prose = " ".join(text.split())
+    assert "At every crossing we judge ``s21_db`` against s21 (at least 8 dB). We record ``s12_db``, which" in prose
+    assert "We record ``p_active_mw`` for the datasheet, against active_power (at most 1 mW at tt only)." in prose
+    assert prose.count("against active_power") == 1 and prose.count("(at least 8 dB)") == 1
+    assert text.count("signoff sim") == 3
+    assert "rf --corner CROSSING --samples 0 -j 1 --out build/crossings/rf.CROSSING" in text
+    assert "The runs ended on" in text and "No run has left a log." in text
 
 
 def test_mismatch_counts_samples_and_holds_the_target(tmp_path, monkeypatch):
     project(tmp_path, monkeypatch)
-    power = {"tt": [0.80, 0.85, 0.96, 0.75], "ss_cold": [0.5, 0.6]}
-    for corner, values in power.items():
-        command = records.command("wakeup", corner, len(values), 2)
-        sim_log(command, f"wakeup {corner} mismatch: p_active_mw=0.5..0.9(sigma 0.1)\n")
-        for sample, value in enumerate(values, 1):
-            folder = Path(command[-1]) / "spec" / "wakeup" / f"{corner}_sample_{sample}"
+    values = {("wakeup", "tt"): ("p_active_mw", [0.80, 0.85, 0.96, 0.75]),
+              ("wakeup", "ss_cold"): ("p_active_mw", [0.5, 0.6]),
+              ("rf", "tt"): ("s21_db", [17.1, 7.5, 16.2, 18.0]),
+              ("rf", "ss_cold"): ("s21_db", [9.0, 8.5])}
+    for (bench, corner), (name, samples) in values.items():
+        command = records.command(bench, corner, len(samples), 2)
+        sim_log(command, f"{bench} {corner} mismatch: {name}=0.5..0.9(sigma 0.1)\n")
+        for sample, value in enumerate(samples, 1):
+            folder = Path(command[-1]) / "spec" / bench / f"{corner}_sample_{sample}"
             folder.mkdir(parents=True)
             (folder / "run.log").write_text("No. of Data Rows : 100\n")
-            (folder / "post.log").write_text(f"p_active_mw = {value}\n")
-    text, problems = records.mismatch(["wakeup"], records.planned("mismatch", ["wakeup"], {"tt": 4, "ss_cold": 2}, 2))
+            (folder / "post.log").write_text(f"{name} = {value}\n")
+    benches = ["wakeup", "rf"]
+    text, problems = records.mismatch(benches, records.planned("mismatch", benches, {"tt": 4, "ss_cold": 2}, 2))
     assert problems == ["``wakeup.p_active_mw`` at tt missed mean + 3 sd at most 0.95 mW (design target) "
-                        "with 1.1094 mW, 3 of 4 samples met it"]
-    assert "     - 0.96 mW\n     - 1.1094 mW\n     - at most 1 mW (active_power)\n     - 4 of 4\n     - met" in text
+                        "with 1.1094 mW, 3 of 4 samples met it",
+                        "``rf.s21_db`` at tt missed at least 8 dB (s21, s21_mismatch) with 7.5 dB, "
+                        "3 of 4 samples met it"]
+    power, target, cold = table_lines(text, "``p_active_mw``")
+    assert power == ["``p_active_mw``", "mW", "0.84", "0.089815", "0.96", "1.1094", "at most 1 mW (active_power)",
+                     "4 of 4", "met"]
+    assert target[6:] == ["mean + 3 sd at most 0.95 mW (design target)", "3 of 4", "missed"]
+    assert cold[4:] == ["0.5 to 0.6", "0.33787 to 0.76213", "recorded"]
+    gain, gain_cold = table_lines(text, "``s21_db``")
+    assert gain[4:] == ["7.5", "0.13223", "at least 8 dB (s21, s21_mismatch)", "3 of 4", "missed"]
+    assert gain_cold[4:] == ["8.5", "7.6893", "at least 8 dB (s21)", "2 of 2", "met"]
+    assert "We record ``p_active_mw`` for the datasheet" in " ".join(text.split())
+    assert text.count("--out build/mismatch/wakeup.tt") == 1 and text.count("signoff sim") == 4
 
     (Path("build/mismatch/wakeup.ss_cold/spec/wakeup/ss_cold_sample_2/post.log")).write_text("p_active_mw = nan\n")
     sim_log(records.command("rf", "tt", 4, 2), "rf tt mismatch: 1 of 4 runs failed: ngspice: x\n")
-    benches = ["wakeup", "rf"]
-    _, problems = records.mismatch(benches, records.planned("mismatch", benches, {"tt": 4, "ss_cold": 2}, 2))
-    assert "``wakeup.p_active_mw`` at ss_cold failed, 1 of 2 runs printed no value" in problems
+    text, problems = records.mismatch(benches, records.planned("mismatch", benches, {"tt": 4, "ss_cold": 2}, 2))
+    assert "``wakeup.p_active_mw`` at ss_cold failed, 1 of 2 samples printed no value" in problems
     assert "rf at tt failed, signoff reports 1 of 4 runs failed: ngspice: x" in problems
+    assert table_lines(text, "``p_active_mw``")[2][-1] == "failed"
+    assert "The run failed, because signoff reports 1 of 4 runs failed: ngspice: x." in text
+
+
+def test_document_step_fails_on_a_miss(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch)
+    for crossing in records.CROSSINGS:
+        gain = 7.9 if crossing == "ff_hot_1v0" else 16
+        sim_log(records.command("rf", crossing, 0, 1), f"rf {crossing}: s21_db={gain}\n")
+    monkeypatch.setattr(sys, "argv", ["records.py", "crossings", "rf"])
+    with pytest.raises(SystemExit, match="1 misses or failures"):
+        records.main()
+    assert "ff_hot_1v0            7.9 missed" in Path("doc/crossings.rst").read_text()
+
+    for crossing in records.CROSSINGS:
+        sim_log(records.command("rf", crossing, 0, 1), f"rf {crossing}: s21_db=16\n")
+    records.main()
+    assert "met its row at every crossing" in Path("doc/crossings.rst").read_text()

@@ -24,4 +24,6 @@ leg), which puts M1 near 580 uA at tt. That run then gave 0.754 mW on average, a
 of 0.043 mW and 0.883 mW for the mean plus three standard deviations, against our target of 0.95 mW.
 
 The cost on the schematic at tt was 0.5 dB of S21 (18.2 to 17.7 dB) and 0.04 dB of noise figure
-(2.44 to 2.48 dB). The 200-seed record of the extracted core is in ``doc/mismatch.rst``.
+(2.44 to 2.48 dB). On the extracted core, ``make mismatch`` (200 seeds of the wakeup bench at tt,
+recorded in ``doc/mismatch.rst``) gave 0.754 mW on average, a standard deviation of 0.046 mW, a
+worst sample of 0.867 mW and 0.892 mW for the mean plus three standard deviations.
