@@ -1,6 +1,7 @@
 * ANALOG MACRO
 * Coils are lumped models outside the drawn core. Lg and Ls were tuned with Cex for S11 near
-* -25 dB at tt, Ld with Cout for S21 near 18 dB with K above 3 from 0.1 to 10 GHz.
+* -25 dB at tt and Ld with Cout for S21 near 18 dB. On the extracted core K stays above 1.2 from
+* 0.1 to 10 GHz, lowest at the slow corners.
 .subckt cueban_analog VDD VSS RFIN RFOUT REF_EN BIAS_EN
 Xref VDD VSS REF_EN IGB IBB cueban_iref
 Xcore VDD VSS RFIN LGA G S D RFOUT BIAS_EN IGB IBB VWELL cueban_core
