@@ -10,7 +10,7 @@ Cclk clk 0 10f    ; clock wire past eight flops
 
 * PD
 * Each wake-up lasts 4.1 us, at least a period past READY. PD falls 1 ns after a rising edge, the
-* latest phase, and then 10 ns before one, the earliest that the first stage still takes.
+* late phase, and then 10 ns before one, the early phase.
 Vpd pd_src 0 pwl(0 {vdd}
 + 1.126u {vdd} 1.127u 0 5.226u 0 5.227u {vdd}
 + 5.864u {vdd} 5.865u 0 9.965u 0 9.966u {vdd})

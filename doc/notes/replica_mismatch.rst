@@ -20,7 +20,7 @@ Fix: the replica is four fingers at the same current density, placed at the cent
 so N is 8 and its offset halves. With IGB at 80 uA the ratio's spread fell to 5.7%, but the extra
 replica current raised the mean power to 0.833 mW, and the mean plus three standard deviations was
 still 0.973 mW in the same 100-seed run. IGB is therefore 72 uA (36 units of the reference's output
-leg), which puts M1 near 580 uA at tt. That run then gave 0.754 mW on average, a standard deviation
+leg), which puts M1 near 600 uA at tt. That run then gave 0.754 mW on average, a standard deviation
 of 0.043 mW and 0.883 mW for the mean plus three standard deviations, against our target of 0.95 mW.
 
 The cost on the schematic at tt was 0.5 dB of S21 (18.2 to 17.7 dB) and 0.04 dB of noise figure
