@@ -50,6 +50,19 @@ plot: doc/layout.png
 doc/layout.png: layout/plot.py $(LAYOUT)/cueban_core.gds
 	$(VENV)/bin/python layout/plot.py $(LAYOUT)/cueban_core.gds $@
 
+# MODEL
+MODEL := build/model
+
+.PHONY: model
+
+build: model
+
+model: $(MODEL)/cueban_lna.osdi
+
+$(MODEL)/cueban_lna.osdi: model/cueban_lna.va
+	mkdir -p $(MODEL)
+	openvaf $< -o $@
+
 # RESULTS AND TESTS
 tt: setup build
 	signoff sim signoff/cueban.toml $(BENCHES) --corner tt --samples 0
@@ -58,8 +71,14 @@ test: setup build
 	python -m pytest -q -p no:cacheprovider tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-results: setup
+results: setup datasheet
 	for config in $(CONFIGS); do python scripts/results_table.py $$config README.md || exit 1; done
+
+# DATASHEET
+.PHONY: datasheet
+
+datasheet: setup
+	python scripts/datasheet.py build/signoff/cueban $(if $(wildcard build/crossings/rf.*),--crossings build/crossings)
 
 # CORNER RECORDS
 CROSSING_BENCHES := rf bodybias startup sleep wakeup sequencer
@@ -75,6 +94,12 @@ crossings: setup build
 
 mismatch: setup build
 	python scripts/records.py mismatch $(MISMATCH_BENCHES) --samples tt=$(SAMPLES_TT) ss_cold=$(SAMPLES_SS) --run --jobs $(SIM_JOBS)
+
+# LINEARITY RECORD
+.PHONY: linearity
+
+linearity: setup build
+	python scripts/linearity.py --run
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Cueban small-signal S-parameters and noise at 1.4 GHz
+Cueban small-signal S-parameters from 0.1 to 10 GHz and noise from 0.8 to 2.0 GHz
 .include ip/cueban.sp
 
 * The sequencer holds REF_EN and BIAS_EN at VDD once READY is high, and has no part in a
@@ -20,7 +20,10 @@ sp lin 100 0.1e9 10e9
 let Rbase = 50
 wrs2p rf.s2p
 
-noise v(rfout) vport1 lin 1 1.4e9 1.4e9
+* 25 points from 0.8 to 2.0 GHz put one at 1.4 GHz exactly, which the noise figure row reads.
+* A swept .noise leaves its spectrum in noise1 and only the integrated noise in the current plot.
+noise v(rfout) vport1 lin 25 0.8e9 2.0e9
+setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -27,9 +27,11 @@ benches are those of ``signoff/cueban.toml`` and ``signoff/cueban_core.toml``.
      - A well charged only through its own forward junction takes about 10 us, whatever the area.
      - critical
      - VWELL comes from a divider with a Thevenin resistance of 196 kohm, so it settles within
-       10 mV by 1.12 to 1.34 us after PD falls, about 0.35 us at most after BIAS_EN.
+       10 mV by 1.18 to 1.43 us after PD falls, at most about 0.43 us after BIAS_EN (wakeup bench
+       at the five corners in the CI run of 2026-12-24 04:16 UTC).
      - ``wakeup_settling`` and ``ready_after_settling`` at every corner, with the well junction of
-       the drawn p-well carried in ``cueban_analog`` (see ``doc/notes/pw2dn_leak.rst``)
+       the drawn p-well carried in ``cueban_analog`` (see ``doc/notes/pw2dn_leak.rst``), and the
+       VWELL settling line and plot of ``doc/datasheet.rst``
    * - 3
      - A 1 ms supply ramp of the whole macro with its clock running takes about 100 minutes a corner.
      - critical
@@ -39,8 +41,8 @@ benches are those of ``signoff/cueban.toml`` and ``signoff/cueban_core.toml``.
    * - 4
      - An unbounded Rbig lets the gate settle too slowly (200 kohm takes 4.7 us at ss_cold).
      - serious
-     - Rbig is 60 kohm and Cdc is 3.0 pF, about twelve times Ct.
-     - ``wakeup_settling`` at ss_cold
+     - Rbig is 64.6 kohm, two res_high_po segments, and Cdc is 3.0 pF, about twelve times Ct.
+     - ``wakeup_settling`` at ss_cold, and the gate settling line of ``doc/datasheet.rst``
    * - 5
      - With PD low while VDD ramps, the flops wake in any state and READY can be high before the bias.
      - serious
@@ -99,17 +101,21 @@ The review of the first landing:
      - A model whose series RLC and transconductance are fitted to the S-parameters at 1.4 GHz
        reproduces S21 there exactly, so its agreement with the transistors checks nothing.
      - critical
-     - The model is to take its parameters from block runs other than the compared figure, and its
-       own S21 is to get a row.
-     - Not built yet. The model, its rows and its fault stand in ``signoff/pending``.
+     - The model bench takes M1's and M2's operating point from the extracted core, the coils from
+       the macro's netlist, each MIM from its own run at the corner, the noise sources from .noise,
+       and the cubic term from a single-tone amplitude sweep. No parameter comes from S-parameters.
+       The model's own S21 has the row ``model_s21``.
+     - ``model_agreement`` and ``model_s21`` (model bench) at every corner, and the fault
+       ``gate_leg_width_slip.patch``, which fails ``model_s21``
    * - 12
      - Once the core is drawn, benches simulate its extracted netlist, so a fault that patches only
        the core's schematic moves nothing.
      - critical
-     - The circuit fault sits in the reference, which stays schematic. The layout fault patches the
+     - Both circuit faults sit in the reference, which stays schematic. The layout fault patches the
        layout script and is rebuilt with ``make layout``.
-     - Faults ``startup_enable_inverted.patch`` (``reference_startup``) and
-       ``core_deep_nwell_missing.patch`` (``lvs``), both run in CI
+     - Faults ``startup_enable_inverted.patch`` (``reference_startup``),
+       ``gate_leg_width_slip.patch`` (``model_s21``) and ``core_deep_nwell_missing.patch``
+       (``lvs``), all run in CI
    * - 13
      - Dropping PD from the first synchroniser stage's data input changes nothing in RTL, so as a
        logic fault it is never caught.

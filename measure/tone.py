@@ -22,6 +22,17 @@ def fit_tone(time, signal, frequency):
     return math.hypot(cosine, sine), math.atan2(-sine, cosine)
 
 
+def fit_tones(time, signal, frequencies):
+    # Amplitudes of A cos(2 pi f t + phi) at each frequency, by least squares with an offset. Over a window of
+    # whole periods of every frequency the columns are orthogonal, so no tone leaks into another.
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        columns += [np.cos(omega * time), np.sin(omega * time)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+    return [math.hypot(solution[1 + 2 * index], solution[2 + 2 * index]) for index in range(len(frequencies))]
+
+
 def gain_figures(table, frequency, vdd):
     time = table["time"]
     period = 1 / frequency

@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+
+import argparse
+import json
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+import gdstk
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from measure import MeasureError
+from measure.corners import read_values, worst_corner
+from measure.datasheet import at_point, corner_range, noise_figure_sweep, run_figures
+from measure.records import limit_text, meets, run_figures as printed_figures, spec_rows
+from measure.settling import crossings, window_mean
+from measure.sparams import edwards_sinsky_mu, read_touchstone
+from measure.spice import read_wrdata
+from measure.wakeup import COLUMNS, FINAL_WINDOW, RUN_TIME, wakeup_figures
+from records import CROSSINGS
+from results_table import bench_sources
+
+CONFIG = Path("signoff/cueban.toml")
+DOC = Path("doc/datasheet.rst")
+TYPICAL = "tt"
+FREQUENCY = 1.4e9  # Hz
+SWEEP = (0.1e9, 10e9)  # Hz, the rf testbench's .sp
+NOISE_SWEEP = (0.8e9, 2.0e9)  # Hz, the rf testbench's .noise
+WAKEUP_CORNER = "ss_cold"
+WAKEUP_WINDOW = (-0.5e-6, 5e-6)  # s from PD falling
+SIZE = (6, 3.5)  # in
+DPI = 100
+WIDTH = 105  # characters of prose
+COLOURS = ["black", "tab:blue", "tab:cyan", "tab:red", "tab:orange"]
+BLOCKS = {"core": "core", "iref": "reference", "sequencer": "sequencer"}
+
+
+@dataclass
+class Quantity:
+    bench: str
+    figure: str
+    parameter: str
+    conditions: str
+    unit: str
+    form: str
+    scale: float = 1.0
+
+
+# TABLES
+CHARACTERISTICS = [
+    Quantity("rf", "s21_db", "S21", "1.4 GHz, 50 ohm ports", "dB", ".2f"),
+    Quantity("rf", "s11_db", "S11", "1.4 GHz", "dB", ".2f"),
+    Quantity("rf", "s22_db", "S22", "1.4 GHz", "dB", ".2f"),
+    Quantity("rf", "s12_db", "S12", "1.4 GHz", "dB", ".1f"),
+    Quantity("rf", "nf_db", "Noise figure", "1.4 GHz, 290 K source, from .noise", "dB", ".2f"),
+    Quantity("rf", "k_min", "Lowest Rollett K", "0.1 to 10 GHz", "", ".3f"),
+    Quantity("rf", "mu_min", "Lowest mu", "0.1 to 10 GHz", "", ".4f"),
+    Quantity("main", "gain_db", "Gain in transient", "-40 dBm at 1.4 GHz, after waking with the sequencer",
+             "dB", ".2f"),
+    Quantity("wakeup", "p_active_mw", "Active power", "awake, 4 MHz clock", "mW", ".4f"),
+    Quantity("sleep", "i_sleep_ua", "Sleep current", "PD high, clock stopped", "nA", ".3g", 1e3),
+    Quantity("bodybias", "i_block_ua", "Body-bias generator current", "IBB and its own supply", "uA", ".3f"),
+    Quantity("startup", "iref_min_ua", "Lowest reference current", "after VDD ramps of 0.1 us, 10 us and 1 ms",
+             "uA", ".3g"),
+    Quantity("wakeup", "vwell_v", "Well bias VWELL", "settled", "V", ".3f"),
+]
+TIMING = [
+    Quantity("wakeup", "settle_us", "Settling after PD falls", "drain current within 2%, VWELL within 10 mV",
+             "us", ".2f"),
+    Quantity("wakeup", "current_settle_us", "Gate settling", "drain current within 2% of final", "us", ".2f"),
+    Quantity("wakeup", "well_settle_us", "VWELL settling", "within 10 mV of final", "us", ".2f"),
+    Quantity("wakeup", "t_ready_us", "READY delay", "PD falling 1 ns after a rising CLK edge", "us", ".3f"),
+    Quantity("wakeup", "ready_margin_ns", "READY after settling", "READY delay less settling", "ns", ".0f"),
+    Quantity("interrupt", "settle_us", "Settling after an interrupted wake-up",
+             "from the second fall of PD, raised 1 us into the first wake-up", "us", ".2f"),
+    Quantity("interrupt", "ready_max_v", "Highest READY in an interrupted wake-up", "until the second fall of PD",
+             "mV", ".2g", 1e3),
+    Quantity("sleep", "ready_max_v", "Highest READY in power-up and sleep", "VDD ramp of 2 us with PD high", "mV",
+             ".2g", 1e3),
+]
+MISMATCH = {
+    "rf.s21_db": Quantity("rf", "s21_db", "S21", "", "dB", ".2f"),
+    "wakeup.p_active_mw": Quantity("wakeup", "p_active_mw", "Active power", "", "mW", ".3f"),
+    "wakeup.vwell_v": Quantity("wakeup", "vwell_v", "Well bias VWELL", "", "V", ".3f"),
+    "sequencer.worst_offset": Quantity("sequencer", "worst_offset", "Sequencer step offset from its clock edge",
+                                       "", "periods", ".3f"),
+}
+
+
+def paragraph(text, indent=""):
+    return textwrap.fill(text, WIDTH, initial_indent=indent, subsequent_indent=indent, break_on_hyphens=False)
+
+
+def series(items):
+    return " and ".join([", ".join(items[:-1]), items[-1]] if len(items) > 1 else items)
+
+
+def markers(name):
+    return f".. datasheet {name}: begin", f".. datasheet {name}: end"
+
+
+def replace_block(text, name, body):
+    begin, end = markers(name)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MeasureError(f"the datasheet has no single pair of markers for {name}")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    return f"{head}{begin}\n\n{body.rstrip()}\n\n{end}{tail}"
+
+
+def simple_table(header, rows):
+    # A reStructuredText simple table reads a blank first cell as a continuation line.
+    if any(not row[0] for row in rows):
+        raise MeasureError("a table row has an empty first cell")
+    widths = [max(len(line[column]) for line in [header, *rows]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join([*lines, rule])
+
+
+def number(quantity, value):
+    return format(value * quantity.scale, quantity.form)
+
+
+def limits(quantity, rows, sampled=False):
+    rows = [row for row in rows
+            if row["figure"] == f"{quantity.bench}.{quantity.figure}" and bool(row.get("samples")) == sampled]
+    everywhere = [(row.get("min"), row.get("max"), row.get("stretch")) for row in rows if not row.get("corners")]
+    parts = []
+    for row in rows:
+        if row.get("corners") and (row.get("min"), row.get("max"), row.get("stretch")) in everywhere:
+            continue
+        text = limit_text({key: row[key] * quantity.scale for key in ("min", "max") if key in row})
+        if row.get("corners") and not sampled:
+            text += f" at {', '.join(row['corners'])}"
+        parts.append(f"{text} (stretch)" if row.get("stretch") else text)
+    return ", ".join(parts)
+
+
+def source_text(sources):
+    # coils are lumped models in every bench and are stated once in the document
+    kinds = dict(item.split(" ", 1) for item in sources.split(", ") if " " in item)
+    words = [f"{kinds[block]} {name}" for block, name in BLOCKS.items() if block in kinds]
+    return ", ".join(words) if words else "no block"
+
+
+# RUNS
+@dataclass
+class Run:
+    folder: Path
+    description: str
+
+    def corner(self, bench, corner):
+        folder = self.folder / "spec" / bench / corner
+        if not folder.is_dir():
+            raise MeasureError(f"{folder} is missing, so {bench} did not run at {corner}")
+        return folder
+
+
+def stamp(path):
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    return f"{datetime.fromtimestamp(path.stat().st_mtime, timezone.utc):%Y-%m-%d %H:%M} UTC"
+
+
+def signoff_run(folder, config):
+    try:
+        report = json.loads((folder / "report.json").read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasureError(f"{folder}/report.json cannot be read: {error}") from None
+    if report.get("verdict") not in ("PASS", "OPEN", "FAIL", "PARTIAL"):
+        raise MeasureError(f"{folder}/report.json has no verdict")
+    when = stamp(folder / "report.json")
+    return Run(folder, f"``signoff run {config}`` of {when}, which ended SIGNOFF {report['verdict']}")
+
+
+def bench_run(folder, bench):
+    when = stamp(folder / "spec" / "values.csv")
+    return Run(folder, f"the ``signoff sim`` run of {bench} in ``{folder}`` of {when}")
+
+
+def corner_settings(config):
+    settings = tomllib.loads(Path(config).read_text())
+    includes = settings.get("include", [])
+    corners = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        corners += corner_settings(include)
+    return corners + settings.get("corner", [])
+
+
+def crossing_figures(folder, benches):
+    # figures as signoff printed them, which the Crossings record also reads
+    figures, logs = {}, []
+    for bench in benches:
+        runs = {name: folder / f"{bench}.{name}" for name in CROSSINGS}
+        present = [name for name, run in runs.items() if run.is_dir()]
+        if present and len(present) < len(runs):
+            missing = ", ".join(name for name in runs if name not in present)
+            raise MeasureError(f"{folder} has {bench} at some crossings but not at {missing}")
+        if present:
+            figures[bench] = {name: printed_figures(run, bench, name, 0)[0] for name, run in runs.items()}
+            logs += [run / "sim.log" for run in runs.values()]
+    if not figures:
+        raise MeasureError(f"{folder} holds no crossing runs")
+    first, *_, last = sorted(datetime.fromtimestamp(log.stat().st_mtime, timezone.utc) for log in logs)
+    ended = (f"on {first:%Y-%m-%d} between {first:%H:%M} and {last:%H:%M} UTC" if first.date() == last.date()
+             else f"between {first:%Y-%m-%d %H:%M} and {last:%Y-%m-%d %H:%M} UTC")
+    return figures, f"the ``make crossings`` runs in ``{folder}``, which ended {ended}"
+
+
+@dataclass
+class Datasheet:
+    main: Run
+    runs: dict
+    corners: dict
+    rows: list
+    sources: dict
+    crossings: dict
+    crossing_runs: str
+
+    def run(self, bench):
+        return self.runs.get(bench, self.main)
+
+    def values(self, quantity):
+        run = self.run(quantity.bench)
+        values = {corner: run_figures(run.corner(quantity.bench, corner), [quantity.figure])[quantity.figure]
+                  for corner in self.corners}
+        for crossing, figures in self.crossings.get(quantity.bench, {}).items():
+            if quantity.figure not in figures:
+                raise MeasureError(f"{quantity.bench} printed no {quantity.figure} at {crossing}")
+            values[crossing] = figures[quantity.figure]
+        return values
+
+    def extremes(self, benches):
+        crossed = sorted(set(benches) & set(self.crossings))
+        where = f"the corners {', '.join(self.corners)}"
+        if not crossed:
+            return f"Min and Max are the extremes over {where}, and no crossing is included"
+        return (f"Min and Max are the extremes over {where} and, for the {series(crossed)} testbenches, the "
+                f"{len(CROSSINGS)} crossings of the Crossings record, from {self.crossing_runs}")
+
+    def source(self, bench):
+        if bench not in self.sources:
+            raise MeasureError(f"the configuration has no deck for {bench}, so its netlists are not known")
+        return source_text(self.sources[bench])
+
+    def condition(self, corner):
+        settings = self.corners[corner]
+        return f"{corner} ({settings['vdd']:.1f} V, {settings['temp']:g} C)"
+
+    def provenance(self, benches):
+        text = f"Generated by ``scripts/datasheet.py`` from {self.main.description}."
+        for bench in sorted(set(benches) & set(self.runs)):
+            text += f" The {bench} testbench's figures come from {self.runs[bench].description} instead."
+        return text
+
+
+def outside_notes(quantity, rows, values):
+    # a row stated at some corners only says nothing of the others, so the datasheet names any that miss it
+    notes = []
+    for row in rows:
+        if row["figure"] != f"{quantity.bench}.{quantity.figure}" or row.get("samples") or not row.get("corners"):
+            continue
+        missed = [corner for corner, value in values.items() if corner not in row["corners"] and not meets(row, value)]
+        if missed:
+            side = "below" if "min" in row else "above"
+            limit = format(row.get("min", row.get("max")) * quantity.scale, "g")
+            where = series([f"{corner} ({number(quantity, values[corner])} {quantity.unit})" for corner in missed])
+            notes.append(f"{quantity.parameter} is stated at {', '.join(row['corners'])} only, and elsewhere it is "
+                         f"{side} {limit} {quantity.unit} at {where}.")
+    return notes
+
+
+def characteristics_block(sheet, quantities, what=""):
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source"]
+    rows, notes = [], []
+    for quantity in quantities:
+        values = sheet.values(quantity)
+        (low_corner, low), typical, (high_corner, high) = corner_range(values, TYPICAL)
+        rows.append([quantity.parameter, quantity.conditions, f"{number(quantity, low)} ({low_corner})",
+                     number(quantity, typical), f"{number(quantity, high)} ({high_corner})", quantity.unit,
+                     limits(quantity, sheet.rows), sheet.source(quantity.bench)])
+        notes += outside_notes(quantity, sheet.rows, values)
+
+    benches = [quantity.bench for quantity in quantities]
+    sentences = [sheet.provenance(benches), what,
+                 f"{sheet.extremes(benches)}. Each is given with its corner or crossing, and Typ is the value at "
+                 f"{TYPICAL}.", "Source gives the netlists that the figure's testbench simulated."]
+    text = " ".join(sentence for sentence in sentences if sentence)
+    return "\n\n".join([paragraph(text), simple_table(header, rows), *map(paragraph, notes)])
+
+
+def mismatch_block(sheet):
+    values = read_values(sheet.main.folder / "spec" / "values.csv")
+    rows = []
+    for row in sheet.rows:
+        if not row.get("samples") or row["figure"] not in MISMATCH:
+            continue
+        quantity = MISMATCH[row["figure"]]
+        if row["name"] not in values:
+            raise MeasureError(f"the run has no values of {row['name']}")
+        samples = values[row["name"]]
+        (_, low), (_, high) = worst_corner("min", samples), worst_corner("max", samples)
+        rows.append([quantity.parameter, str(len(samples)), number(quantity, low), number(quantity, high),
+                     quantity.unit, limits(quantity, [row], sampled=True), sheet.source(quantity.bench)])
+    if not rows:
+        raise MeasureError("the configuration has no mismatch rows that the datasheet gives")
+    header = ["Parameter", "Samples", "Least", "Greatest", "Unit", "Limit", "Source"]
+    text = (f"Generated by ``scripts/datasheet.py`` from {sheet.main.description}. Each figure is taken over "
+            f"fixed mismatch seeds at {TYPICAL}.")
+    return f"{paragraph(text)}\n\n{simple_table(header, rows)}"
+
+
+def area_block(sheet):
+    path = sheet.main.folder / "cells" / "cueban_core" / "flat.gds"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing, so the run extracted no core")
+    cells = gdstk.read_gds(str(path)).top_level()
+    if len(cells) != 1 or cells[0].bounding_box() is None:
+        raise MeasureError(f"{path} does not hold one drawn top cell")
+    (left, bottom), (right, top) = cells[0].bounding_box()
+    width, height = right - left, top - bottom
+    return paragraph(f"Generated by ``scripts/datasheet.py`` from the core's GDS as extracted in "
+                     f"{sheet.main.description}. The drawn core ``cueban_core`` is {width:.1f} um wide and "
+                     f"{height:.1f} um high, {width * height:,.0f} um² in all.")
+
+
+# PLOTS
+def new_figure(rows=1, columns=1, **options):
+    figure = Figure(figsize=SIZE, dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(rows, columns, squeeze=False, **options)
+    return figure, axes
+
+
+def frequency_axis(axes):
+    axes.set_xscale("log")
+    axes.set_xticks([0.1, 1, 10], ["0.1", "1", "10"])
+
+
+def style(axes, xlabel, ylabel):
+    axes.set_xlabel(xlabel, fontsize=8)
+    axes.set_ylabel(ylabel, fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.grid(True, which="major", linewidth=0.4, alpha=0.5)
+
+
+def networks(sheet):
+    run = sheet.run("rf")
+    return {corner: read_touchstone(run.corner("rf", corner) / "rf.s2p", *SWEEP) for corner in sheet.corners}
+
+
+def plot_sparameters(sheet):
+    figure, axes = new_figure(1, 3, sharex=True)
+    for (corner, network), colour in zip(networks(sheet).items(), COLOURS):
+        for panel, (row, column) in zip(axes[0], [(1, 0), (0, 0), (1, 1)]):
+            panel.plot(network.f / 1e9, network.s_db[:, row, column], color=colour, linewidth=1, label=corner)
+    for panel, name in zip(axes[0], ["S21", "S11", "S22"]):
+        frequency_axis(panel)
+        panel.axvline(FREQUENCY / 1e9, color="grey", linestyle=":", linewidth=0.8)
+        panel.set_title(name, fontsize=9)
+        style(panel, "frequency (GHz)", "dB" if name == "S21" else "")
+    axes[0][0].legend(fontsize=6, frameon=False)
+    figure.tight_layout()
+    return figure, (f"S21, S11 and S22 from 0.1 to 10 GHz at every corner between 50 ohm ports, from the rf "
+                    f"testbench ({sheet.source('rf')}). The dotted line marks 1.4 GHz.")
+
+
+def plot_noise_figure(sheet):
+    run = sheet.run("rf")
+    figure, axes = new_figure()
+    panel = axes[0][0]
+    for corner, colour in zip(sheet.corners, COLOURS):
+        frequency, noise_figure = noise_figure_sweep(run.corner("rf", corner) / "noise.txt", *NOISE_SWEEP)
+        panel.plot(frequency / 1e9, noise_figure, color=colour, linewidth=1, label=corner)
+        panel.plot(FREQUENCY / 1e9, at_point(frequency, noise_figure, FREQUENCY), "o", color=colour, markersize=3)
+    limit = [row["max"] for row in sheet.rows if row["figure"] == "rf.nf_db" and not row.get("corners")]
+    for value in limit:
+        panel.axhline(value, color="grey", linestyle="--", linewidth=0.8)
+    panel.set_xlim(NOISE_SWEEP[0] / 1e9, NOISE_SWEEP[1] / 1e9)
+    panel.set_ylim(bottom=0)
+    style(panel, "frequency (GHz)", "noise figure (dB)")
+    panel.legend(fontsize=7, frameon=False, ncols=5, loc="lower center")
+    figure.tight_layout()
+    return figure, (f"Noise figure for a 290 K, 50 ohm source from 0.8 to 2.0 GHz at every corner, from "
+                    f"ngspice's .noise in the rf testbench ({sheet.source('rf')}). The dashed line is the "
+                    f"specification's limit, and the dots give the noise figure at 1.4 GHz.")
+
+
+def plot_stability(sheet):
+    figure, axes = new_figure(1, 2, sharex=True)
+    for (corner, network), colour in zip(networks(sheet).items(), COLOURS):
+        axes[0][0].plot(network.f / 1e9, network.stability, color=colour, linewidth=1, label=corner)
+        axes[0][1].plot(network.f / 1e9, edwards_sinsky_mu(network.s), color=colour, linewidth=1, label=corner)
+    for panel, name in zip(axes[0], ["Rollett K", "Edwards and Sinsky mu"]):
+        frequency_axis(panel)
+        panel.axhline(1, color="grey", linestyle="--", linewidth=0.8)
+        panel.set_title(name, fontsize=9)
+        style(panel, "frequency (GHz)", "")
+    axes[0][0].set_yscale("log")
+    axes[0][1].legend(fontsize=7, frameon=False)
+    figure.tight_layout()
+    return figure, (f"Rollett K and the Edwards and Sinsky mu factor from 0.1 to 10 GHz at every corner, from "
+                    f"the rf testbench ({sheet.source('rf')}). The macro is unconditionally stable where mu is "
+                    f"above 1.")
+
+
+def plot_wakeup(sheet):
+    folder = sheet.run("wakeup").corner("wakeup", WAKEUP_CORNER)
+    table = read_wrdata(folder / "wakeup.txt", COLUMNS, scale="time", stop=RUN_TIME)
+    figures = wakeup_figures(table)
+    time = table["time"]
+    since = (time - crossings(time, table["v(pd)"], table["v(vdd)"] / 2, rising=False)[0]) * 1e6
+    shown = (since >= WAKEUP_WINDOW[0] * 1e6) & (since <= WAKEUP_WINDOW[1] * 1e6)
+    current = 100 * table["isense"] / window_mean(time, table["isense"], FINAL_WINDOW)
+
+    figure, axes = new_figure(3, 1, sharex=True)
+    traces = [(current, "drain current\n(% of final)"), (table["vwell"], "VWELL (V)"),
+              (table["v(ready)"], "PD, READY (V)")]
+    for panel, (values, label) in zip(axes[:, 0], traces):
+        panel.plot(since[shown], values[shown], color="black", linewidth=1)
+        panel.axvline(figures["settle_us"], color="tab:blue", linestyle="--", linewidth=0.8)
+        panel.axvline(figures["t_ready_us"], color="tab:red", linestyle=":", linewidth=0.8)
+        style(panel, "", label)
+    axes[2][0].plot(since[shown], table["v(pd)"][shown], color="grey", linewidth=0.8)
+    axes[2][0].set_xlabel("time after PD falls (us)", fontsize=8)
+    axes[0][0].text(figures["settle_us"], 50, f" settled {figures['settle_us']:.2f} us", fontsize=7,
+                    color="tab:blue")
+    axes[2][0].text(figures["t_ready_us"], 0.5 * float(np.max(table["v(vdd)"])),
+                    f" READY {figures['t_ready_us']:.2f} us", fontsize=7, color="tab:red")
+    figure.tight_layout(h_pad=0.3)
+    return figure, (f"Wake-up at {sheet.condition(WAKEUP_CORNER)} with PD falling 1 ns after a rising clock edge, "
+                    f"from the wakeup testbench ({sheet.source('wakeup')}). The input device's drain current is "
+                    f"within 2% of final and VWELL within 10 mV of final {figures['settle_us']:.2f} us after PD "
+                    f"falls (dashed), and READY rises at {figures['t_ready_us']:.2f} us (dotted). PD is drawn in "
+                    f"grey.")
+
+
+PLOTS = {
+    "sparameters": (plot_sparameters, ["rf"]),
+    "noise_figure": (plot_noise_figure, ["rf"]),
+    "stability": (plot_stability, ["rf"]),
+    "wakeup": (plot_wakeup, ["wakeup"]),
+}
+
+
+def figure_block(sheet, name, caption, benches):
+    return f".. figure:: {name}.png\n\n{paragraph(f'{caption} {sheet.provenance(benches)}', '   ')}"
+
+
+# DOCUMENT
+def write_datasheet(sheet, doc):
+    text = doc.read_text()
+    text = replace_block(text, "characteristics", characteristics_block(sheet, CHARACTERISTICS))
+    text = replace_block(text, "timing", characteristics_block(
+        sheet, TIMING, "PD falls 1 ns after a rising clock edge, the latest phase."))
+    text = replace_block(text, "mismatch", mismatch_block(sheet))
+    text = replace_block(text, "area", area_block(sheet))
+    figures = {}
+    for name, (plot, benches) in PLOTS.items():
+        figures[name], caption = plot(sheet)
+        text = replace_block(text, name, figure_block(sheet, name, caption, benches))
+
+    for name, figure in figures.items():
+        figure.savefig(doc.parent / f"{name}.png", dpi=DPI)
+    doc.write_text(text)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="folder of a signoff run of the configuration")
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--bench-run", action="append", default=[], metavar="BENCH=FOLDER",
+                        help="take one testbench from a signoff sim folder instead")
+    parser.add_argument("--crossings", type=Path, help="folder of the make crossings runs, to take in their figures")
+    args = parser.parse_args()
+
+    try:
+        runs = {}
+        for item in args.bench_run:
+            bench, _, folder = item.partition("=")
+            if not bench or not folder:
+                raise MeasureError(f"--bench-run takes BENCH=FOLDER, not {item}")
+            runs[bench] = bench_run(Path(folder), bench)
+        corners = {corner["name"]: corner for corner in corner_settings(args.config)}
+        if TYPICAL not in corners or WAKEUP_CORNER not in corners:
+            raise MeasureError(f"{args.config} has no corner {TYPICAL} or {WAKEUP_CORNER}")
+        if len(corners) > len(COLOURS):
+            raise MeasureError(f"{args.config} has {len(corners)} corners, but the plots have {len(COLOURS)} colours")
+        benches = sorted({quantity.bench for quantity in CHARACTERISTICS + TIMING})
+        crossings, crossing_runs = crossing_figures(args.crossings, benches) if args.crossings else ({}, "")
+        sheet = Datasheet(signoff_run(args.run, args.config), runs, corners, spec_rows(args.config),
+                          bench_sources(args.config), crossings, crossing_runs)
+        write_datasheet(sheet, args.doc)
+    except (MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"datasheet.py: {error}")
+
+
+if __name__ == "__main__":
+    main()

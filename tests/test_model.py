@@ -1,0 +1,189 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, model
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def cells():
+    return model.read_subcircuits((CASES / "model_core.sp").read_text())
+
+
+def analog():
+    return model.read_subcircuits((ROOT / "ip" / "cueban.sp").read_text())
+
+
+def uneven_time(stop, step, seed=5):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(step * rng.uniform(0.3, 1.0, int(stop / (0.3 * step)) + 2))))
+    return np.append(time[time < stop], stop)
+
+
+# NETLIST
+@pytest.mark.parametrize("text, value", [("40n", 40e-9), ("1.4e9", 1.4e9), ("3meg", 3e6), ("2.5K", 2500), ("-7f", -7e-15)])
+def test_spice_number(text, value):
+    assert model.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "n40", "1.2.3", "abc"])
+def test_spice_number_garbled(text):
+    with pytest.raises(MeasureError):
+        model.spice_number(text)
+
+
+def test_core_fingers_leave_out_dummies_and_replica():
+    inputs, cascodes = model.core_fingers(cells()["cueban_core"])
+    assert inputs == ["X0", "X1"]
+    assert cascodes == ["X2", "X3"]
+
+
+def test_core_fingers_missing_cascode():
+    core = cells()["cueban_core"]
+    core["elements"] = [words for words in core["elements"] if words[0] not in ("X2", "X3")]
+    with pytest.raises(MeasureError, match="0 cascode"):
+        model.core_fingers(core)
+
+
+def test_wiring_adds_both_orders():
+    caps = model.wiring(cells()["cueban_core"])
+    assert caps[frozenset(("g", "s"))] == pytest.approx(15e-15)
+    assert caps[frozenset(("d", "rfout"))] == pytest.approx(25e-15)
+
+
+def test_mim_units_by_pair():
+    units = model.mim_units(cells()["cueban_core"])
+    assert units[frozenset(("lga", "rfin"))] == [(19.5, 19.5), (19.5, 19.5)]
+    assert units[frozenset(("g", "s"))] == [(9.5, 9.5)]
+
+
+def test_resistor_chain_in_order():
+    chain = model.resistor_chain(cells()["cueban_core"], "IGB", "G")
+    assert [length for _, length in chain] == [31.4, 31.5]
+
+
+def test_resistor_chain_broken():
+    core = cells()["cueban_core"]
+    core["elements"] = [words for words in core["elements"] if words[0] != "X9"]
+    with pytest.raises(MeasureError, match="one chain"):
+        model.resistor_chain(core, "IGB", "G")
+
+
+def test_coils_from_the_macro():
+    coil = model.coils(analog()["cueban_analog"], cells()["cueban_coil"])
+    assert coil["gate"][0] == pytest.approx(40e-9)
+    assert coil["gate"][1] == pytest.approx(2 * math.pi * 1.4e9 * 40e-9 / 15)
+    assert coil["load"][0] == pytest.approx(20e-9)
+
+
+# OPERATING POINT
+def test_summed_takes_bsim_signs():
+    paths = ["m.a", "m.b"]
+    values = {}
+    for path, scale in zip(paths, (1.0, 2.0)):
+        for parameter, value in {"gm": 1e-3, "gds": 1e-5, "gmbs": 2e-4, "cgs": -1e-15, "cgd": -1e-17, "cgb": -5e-16,
+                                 "cgso": 7e-16, "cgdo": 7e-16, "cgbo": 0.0, "capbd": 2e-15, "capbs": 3e-15}.items():
+            values[model.device_vector(path, parameter)] = scale * value
+    total = model.summed(values, paths)
+    assert total["gm"] == pytest.approx(3e-3)
+    assert total["cgs"] == pytest.approx(3 * (1e-15 + 7e-16))
+    assert total["cgd"] == pytest.approx(3 * (1e-17 + 7e-16))
+    assert total["cgb"] == pytest.approx(1.5e-15)
+
+
+def test_read_printed():
+    log = "Doing analysis\n@m.a[gm] = 2.5e-04\nnoise = 1\n"
+    assert model.read_printed(log, ["@m.a[gm]"]) == {"@m.a[gm]": 2.5e-4}
+    with pytest.raises(MeasureError, match="@m.a\\[gds\\]"):
+        model.read_printed(log, ["@m.a[gds]"])
+
+
+# CUBIC TERM
+@pytest.mark.parametrize("g3", [0.05, -0.08])
+def test_cubic_term_known_answer(g3):
+    g1, transfer = 0.008, 2.5
+    amplitudes = np.array([1e-3, 0.02, 0.03, 0.05])
+    outputs = 100 * g1 * transfer * amplitudes * (1 + 0.75 * g3 / g1 * (transfer * amplitudes) ** 2)
+    assert model.cubic_term(amplitudes, outputs, g1, transfer) == pytest.approx(g3, rel=2e-3)
+
+
+def test_cubic_term_needs_rising_amplitudes():
+    with pytest.raises(MeasureError):
+        model.cubic_term([0.02, 0.01, 0.03], [1, 1, 1], 0.01, 1)
+    with pytest.raises(MeasureError):
+        model.cubic_term([0.01, 0.02, 0.03], [1, 0, 1], 0.01, 1)
+
+
+def test_input_transfer_at_series_resonance():
+    # With the coupling capacitor and shunt negligible, the control voltage is V / (2 * 50 * omega * cin) at
+    # resonance of lin with cin, for rin = 50 ohm.
+    omega = 2 * math.pi * model.FREQUENCY
+    cin = 0.3e-12
+    values = {"cdc": 1.0, "rin": 50.0, "lin": 1 / (omega ** 2 * cin), "cin": cin, "rbias": 1e15, "cpin": 0.0}
+    assert model.input_transfer(values) == pytest.approx(1 / (100 * omega * cin), rel=1e-6)
+
+
+# NOISE
+def test_noise_sources():
+    contributions = {"m.x1": 3e-9, "r.xlg.r1": 4e-9}
+    sources = model.noise_sources(contributions, inoise=1e-9, onoise=5e-9, output_devices=["m.x1"],
+                                  transimpedance=100.0)
+    assert sources["noise_in"] == pytest.approx(16e-18 / 25)
+    assert sources["noise_out"] == pytest.approx(9e-18 / 1e4)
+
+
+def test_noise_sources_that_do_not_add_up():
+    with pytest.raises(MeasureError, match="adds to"):
+        model.noise_sources({"m.x1": 3e-9}, inoise=1e-9, onoise=5e-9, output_devices=["m.x1"], transimpedance=1.0)
+    with pytest.raises(MeasureError, match="no contribution"):
+        model.noise_sources({"m.x1": 5e-9}, inoise=1e-9, onoise=5e-9, output_devices=["m.x2"], transimpedance=1.0)
+
+
+# TWO TONES
+def two_tones(fundamental, low_product, high_product, low=1.4e9, high=1.401e9):
+    time = uneven_time(1e-6, 1 / (32 * high))
+    signal = (fundamental * np.cos(2 * math.pi * low * time + 0.2) + fundamental * np.cos(2 * math.pi * high * time)
+              + low_product * np.cos(2 * math.pi * (2 * low - high) * time + 1.0)
+              + high_product * np.cos(2 * math.pi * (2 * high - low) * time - 0.4) + 0.3
+              + 0.01 * np.cos(2 * math.pi * (high - low) * time))
+    return model.two_tone_products(time, signal, low, high)
+
+
+def test_two_tone_products_known_answer():
+    products = two_tones(0.1, 1e-4, 2e-4)
+    assert products["low"] == pytest.approx(0.1, rel=1e-4)
+    assert products["im3_low"] == pytest.approx(1e-4, rel=1e-3)
+    assert products["im3_high"] == pytest.approx(2e-4, rel=1e-3)
+
+
+@pytest.mark.parametrize("low_product, high_product", [(1e-4, 2e-4), (2e-4, 1e-4)])
+def test_iip3_takes_the_worse_side(low_product, high_product):
+    amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (-30 / 10))
+    iip3 = model.iip3_dbm(amplitude, {"low": 0.1, "high": 0.1, "im3_low": low_product, "im3_high": high_product})
+    assert iip3 == pytest.approx(-30 + 10 * math.log10(0.1 / 2e-4))
+
+
+def test_iip3_without_products():
+    with pytest.raises(MeasureError):
+        model.iip3_dbm(0.01, {"low": 0.1, "high": 0.1, "im3_low": 0.0, "im3_high": 1e-4})
+
+
+def test_available_power():
+    assert model.available_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0)
+
+
+def test_im3_slope():
+    quiet = {"im3_low": 1e-5, "im3_high": 1e-5}
+    loud = {"im3_low": 1e-5 * 10 ** (15 / 20), "im3_high": 1e-5 * 10 ** (15 / 20)}
+    assert model.im3_slope(0.01, quiet, 0.01 * 10 ** (5 / 20), loud) == pytest.approx(3.0)
+    with pytest.raises(MeasureError, match="dB for each dB"):
+        model.im3_slope(0.01, quiet, 0.01 * 10 ** (10 / 20), loud)
+
+
+def test_output_power():
+    assert model.output_dbm(math.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0)
+    assert model.output_dbm(math.sqrt(2 * 50 * 1e-3) / 10) == pytest.approx(-20.0)

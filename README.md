@@ -49,6 +49,30 @@ The core is 98.7 um by 102.0 um, 10,065 um² as LVS reports it. Its p-well to de
 is not extracted by Magic, so `cueban_analog` carries it as the kit's pw2dn diode with the drawn
 well's 272.5 um² and 71.5 um of edge (`doc/notes/pw2dn_leak.rst`).
 
+## Model
+
+`model/cueban_lna.va` is a Verilog-A two-port that OpenVAF compiles in `make build`. Its input is
+the coupling capacitor, then a series resistance, inductance and capacitance, the gate capacitance
+across which the control voltage v lies. A transconductance i = g1 v + g3 v^3 drives the output
+network, the load coil with its loss, the drain node's capacitance and the series Cout. White noise
+sources sit at the input and at the drain.
+
+The model bench (`benches/model.py`) makes the parameters afresh at every corner from block runs of
+the transistors, with the extracted core, and never from S-parameters:
+
+| Parameter | Block run |
+|---|---|
+| gm, gds and the gate capacitances of M1 and M2 | operating point of the macro, summed over the extracted fingers |
+| Cex, Cdc and Cout | each capacitor's MIM units alone at the corner, with the extracted wiring beside them |
+| the coils and Rbig | the macro's netlist, and Rbig's segments alone at the corner |
+| input and output noise | .noise of the macro, split by where each device's noise enters |
+| g3 | single tones of -40 to -28 dBm on the macro, from the gain's fall or rise with amplitude |
+
+The bench then runs the model and the transistors' .sp at 1.4 GHz and prints `s21_error_db` for
+model_agreement, the model's own `s21_db` for model_s21, and `iip3_dbm` from two tones of -40 and
+-35 dBm each at 1400 and 1401 MHz on the model. `make linearity` runs the same two tones on the
+transistors at tt and writes `doc/linearity.rst`.
+
 ## Results
 
 Each configuration in `signoff/` is run whole in CI. `signoff/cueban_core.toml` checks the drawn
