@@ -47,7 +47,8 @@ benches are those of ``signoff/cueban.toml`` and ``signoff/cueban_core.toml``.
      - With PD low while VDD ramps, the flops wake in any state and READY can be high before the bias.
      - serious
      - PD must be high while VDD ramps. Every unused sequencer state returns to reset.
-     - ``sleep_ready_low`` (sleep bench). The Icarus reset test is pending with the logic bench.
+     - ``sleep_ready_low`` (sleep bench), and ``sequencer_reset``, the Icarus reset test of the
+       logic bench
    * - 6
      - A wake-up bench at the early clock phase hides 0.25 us, and a "final" value read from a
        moving end is not final.
@@ -120,16 +121,17 @@ The review of the first landing:
      - Dropping PD from the first synchroniser stage's data input changes nothing in RTL, so as a
        logic fault it is never caught.
      - serious
-     - The logic fault is to change a step count or an output decode. The PD-phase hazard stays
-       with the transistor wake-up bench.
-     - ``wakeup_settling`` with PD falling 1 ns after a rising edge. The logic fault is not built
-       yet.
+     - The logic fault changes a step count (READY one edge early). The PD-phase hazard stays with
+       the transistor wake-up bench.
+     - ``wakeup_settling`` with PD falling 1 ns after a rising edge, and the fault
+       ``sequencer_ready_early.patch``, which fails ``sequencer_bench``
    * - 14
      - With PD high from time zero and no clock, ``posedge PD`` never fires in Icarus, so a correct
        sequencer leaves its outputs unknown.
      - serious
-     - The reset test is to start with PD low and raise it after a few ns.
-     - ``sleep_ready_low`` covers power-up with PD high. The Icarus reset test is not built yet.
+     - The reset test starts with PD low and raises it after 5 ns.
+     - ``sequencer_reset``, whose test raises PD 5 ns into the run. ``sleep_ready_low`` covers
+       power-up with PD high.
    * - 15
      - Active power over 200 seeds at tt has a standard deviation of 10%, one sample above 1.0 mW
        and a mean plus three standard deviations of 1.006 mW.

@@ -114,6 +114,10 @@ def write_record(results):
             continue
         lines += [f"   * - {label}", f"     - {found['iip3_dbm']:.2f}", f"     - {found['im3_slope']:.2f}",
                   f"     - {found['fundamental_dbm']:.2f}", f"     - {found['im3_dbm']:.2f}"]
+    (transistors, _), (fitted, _) = results["linearity"], results["model"]
+    if transistors and fitted:
+        lines += ["", f"The model's IIP3 lies {fitted['iip3_dbm'] - transistors['iip3_dbm']:+.2f} dB from the transistors'. "
+                  "Its cubic term comes from the single-tone sweep, not from these tones."]
     lines += ["", "The specification's stretch row asks for an IIP3 of at least -15 dBm from the model.", "",
               ".. image:: two_tone.png", ""]
     RECORD.write_text("\n".join(lines))
