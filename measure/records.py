@@ -76,12 +76,16 @@ def bench_figures(log, label):
 
 
 def sample_figures(folder):
-    # signoff reads the deck's figures from run.log and the post script's from post.log
+    # signoff reads a deck's figures from run.log, its post script's from post.log and a command's from command.log
     folder = Path(folder)
-    if not (folder / "run.log").is_file():
-        raise MeasureError(f"{folder}/run.log is missing")
+    if (folder / "run.log").is_file():
+        logs = [folder / "run.log", folder / "post.log"]
+    elif (folder / "command.log").is_file():
+        logs = [folder / "command.log"]
+    else:
+        raise MeasureError(f"{folder}/run.log is missing, and so is command.log")
     figures = {}
-    for log in [folder / "run.log", folder / "post.log"]:
+    for log in logs:
         for line in log.read_text(errors="replace").splitlines() if log.is_file() else []:
             if match := FIGURE.fullmatch(line):
                 figures[match[1]] = float(match[2])

@@ -83,6 +83,11 @@ TIMING = [
     Quantity("sleep", "ready_max_v", "Highest READY in power-up and sleep", "VDD ramp of 2 us with PD high", "mV",
              ".2g", 1e3),
 ]
+MODEL = [
+    Quantity("model", "s21_db", "S21 of the model", "1.4 GHz, 50 ohm ports", "dB", ".2f"),
+    Quantity("model", "s21_error_db", "Model against transistors", "S21 at 1.4 GHz", "dB", ".3f"),
+    Quantity("model", "iip3_dbm", "IIP3 of the model", "tones of -40 dBm each at 1400 and 1401 MHz", "dBm", ".1f"),
+]
 MISMATCH = {
     "rf.s21_db": Quantity("rf", "s21_db", "S21", "", "dB", ".2f"),
     "wakeup.p_active_mw": Quantity("wakeup", "p_active_mw", "Active power", "", "mW", ".3f"),
@@ -248,6 +253,8 @@ class Datasheet:
     def source(self, bench):
         if bench not in self.sources:
             raise MeasureError(f"the configuration has no deck for {bench}, so its netlists are not known")
+        if bench == "model":
+            return f"model, with parameters from the {source_text(self.sources[bench])}"
         return source_text(self.sources[bench])
 
     def condition(self, corner):
@@ -460,6 +467,8 @@ def write_datasheet(sheet, doc):
     text = replace_block(text, "characteristics", characteristics_block(sheet, CHARACTERISTICS))
     text = replace_block(text, "timing", characteristics_block(
         sheet, TIMING, "PD falls 1 ns after a rising clock edge, the latest phase."))
+    text = replace_block(text, "model", characteristics_block(
+        sheet, MODEL, "The model bench makes the model's parameters afresh at each corner."))
     text = replace_block(text, "mismatch", mismatch_block(sheet))
     text = replace_block(text, "area", area_block(sheet))
     figures = {}

@@ -252,3 +252,8 @@ def test_document_step_fails_on_a_miss(tmp_path, monkeypatch):
         sim_log(records.command("rf", crossing, 0, 1), f"rf {crossing}: s21_db=16\n")
     records.main()
     assert "met its row at every crossing" in Path("doc/crossings.rst").read_text()
+
+
+def test_sample_figures_of_a_command(tmp_path):
+    (tmp_path / "command.log").write_text("s21_error_db = 0.11\ns21_db = 17.77\n")
+    assert sample_figures(tmp_path) == {"s21_error_db": 0.11, "s21_db": 17.77}

@@ -147,7 +147,7 @@ extracted core, and each bench's time-out in `minutes` leaves several times that
 | Bench | Analyses | Rows | Run time | Minutes |
 |---|---|---|---|---|
 | core | the drawn core with its coils and the reference, .sp 0.1 to 10 GHz, .noise at 1.4 GHz (`signoff/cueban_core.toml`) | core_s21 | 2.0 s | 1 |
-| rf | .sp 0.1 to 10 GHz written as Touchstone, .noise at 1.4 GHz | s21, s11, noise_figure, stability, stability_mu | 2.5 s | 1 |
+| rf | .sp 0.1 to 10 GHz written as Touchstone, .noise from 0.8 to 2.0 GHz with a point at 1.4 GHz | s21, s11, noise_figure, stability, stability_mu | 3.0 s | 1 |
 | wakeup | whole macro with its sequencer, PD falling 1 ns after a rising CLK edge, 15 us | wakeup_settling, ready_after_settling, well_bias_limit, active_power | 38 s | 3 |
 | interrupt | whole macro, PD raised again 1 us into a wake-up for 1 us, then falling at the late phase, 17 us | interrupt_ready_low, interrupt_settling, interrupt_ready_after_settling | 59 s | 5 |
 | sleep | VDD ramps in 2 us with PD high and CLK stopped, then 5 us asleep | sleep_current, sleep_ready_low | 7.3 s | 1 |
@@ -156,6 +156,21 @@ extracted core, and each bench's time-out in `minutes` leaves several times that
 | bodybias | reference and core, 5 us from a supply step | body_bias_current, well_bias_alone | 2.3 s | 1 |
 | sequencer | the sequencer alone with its macro loads, two wake-ups at opposite PD phases, 10 us | sequencer_steps_mismatch (200 seeds) | 12 s | 2 |
 | noise_reference | a matched 3 dB pad through the rf bench's noise path | noise_reference | 1.1 s | 1 |
+| model | command: block runs of the macro (operating point, each MIM and Rbig alone, .noise, single tones of -40 to -28 dBm for 34 ns), the model's parameters from them, then .sp of model and transistors and two tones on the model (`benches/model.py`) | model_agreement, model_s21, iip3 | 12 s | 2 |
+| logic | command, no corners: the sequencer's RTL in Icarus, a self-checking bench over PD phases, PD raised at every step and clock stops, and a reset test (`tb/`) | sequencer_bench, sequencer_reset | 1.0 s | 1 |
+
+The logic bench compiles the two benches in `tb/` with the RTL in Icarus 13 and runs them. The
+self-checking bench drops PD at nine phases, from 1 ns after a rising clock edge to 1 ns before one,
+raises PD again after each of the first 18 edges of a wake-up, and stops the clock high and low with
+PD high. A reference model counts the rising edges since PD fell, and the outputs are compared with it
+1 ns after every rising edge and 0.1 ns after every rise of PD. Any output change away from those
+edges is a failure. The reset test raises PD 5 ns into the run, because the reset is an edge and
+never fires with PD high from time zero, and then samples the outputs for unknown values every
+nanosecond and after every clock and PD edge.
+
+`make linearity` runs one more bench outside CI, `benches/linearity.sp`: two tones of -40 and -35
+dBm each at 1400 and 1401 MHz on the transistors at tt, 1 us to settle and 1 us to judge, about
+2.5 minutes. It writes `doc/linearity.rst` and `doc/two_tone.png`.
 
 Every bench that runs the sequencer in transient sets a truncation tolerance of 1. At ngspice's
 default, a closed latch node can flip within one coarse time step, which looked like a hold race
