@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from measure import MeasureError, model, noise, sparams
-from measure.post import emit, environment_number, run, run_folder
+from measure.post import emit, run, run_folder
 from measure.spice import read_wrdata
 from measure.tone import fit_tones
 
@@ -43,9 +43,9 @@ def transistors(header, netlist):
     return [f".include {header}", f".include {netlist}", f".include {ROOT / 'ip' / 'cueban.sp'}", "Vdd vdd 0 {vdd}"]
 
 
-def ports(output="rfout"):
+def ports(drive=1):
     # Port resistances are noiseless in ngspice, so inoise is the circuit's own noise alone.
-    return ["Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50", f"Vport2 {output} 0 dc 0 ac 0 portnum 2 z0 50"]
+    return [f"Vport1 rfin 0 dc 0 ac {drive} portnum 1 z0 50", "Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"]
 
 
 # BLOCK RUNS
@@ -93,8 +93,7 @@ def operating_point(folder, header, netlist, core):
 
 def noise_run(folder, header, netlist):
     # A current into the drain gives the output network's transimpedance, then .noise gives each device's share.
-    body = transistors(header, netlist) + [MACRO.format(n=""), *ports(), "Iinject 0 xdut.d dc 0 ac 1"]
-    body[body.index("Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50")] = "Vport1 rfin 0 dc 0 ac 0 portnum 1 z0 50"
+    body = transistors(header, netlist) + [MACRO.format(n=""), *ports(drive=0), "Iinject 0 xdut.d dc 0 ac 1"]
     control = [f"ac lin 1 {FREQUENCY} {FREQUENCY}", "print mag(v(rfout))",
                "alter @iinject[acmag] = 0", "alter @vport1[acmag] = 1",
                f"noise v(rfout) vport1 lin 1 {FREQUENCY} {FREQUENCY} 1", "setplot noise1", "print all"]
@@ -114,21 +113,27 @@ def noise_run(folder, header, netlist):
     return contributions, printed["inoise_spectrum"], printed["onoise_spectrum"], printed["mag(v(rfout))"]
 
 
+def transient(folder, name, title, body, count, settle, window):
+    # Outputs rfout0, rfout1 and so on, kept from the end of the settling time on.
+    step = PERIOD / STEPS_PER_PERIOD
+    stop = settle + window
+    outputs = [f"v(rfout{index})" for index in range(count)]
+    control = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(outputs)}",
+               f"tran {step:.6g} {stop:.6g} {settle:.6g} {step:.6g}", f"wrdata {name}.txt {' '.join(outputs)}"]
+    simulate(folder, name, title, body, control)
+    table = read_wrdata(folder / f"{name}.txt", outputs, scale="time", stop=stop)
+    return table["time"], [table[output] for output in outputs]
+
+
 def tone_sweep(folder, header, netlist):
     body = transistors(header, netlist)
     for index, level in enumerate(TONE_LEVELS):
         body += [MACRO.format(n=index),
                  f"Vsource{index} source{index} 0 dc 0 sin(0 {amplitude(level):.6g} {FREQUENCY})",
                  f"Rsource{index} source{index} rfin{index} 50", f"Rload{index} rfout{index} 0 50"]
-    step = PERIOD / STEPS_PER_PERIOD
-    stop = TONE_SETTLE + TONE_WINDOW
-    outputs = " ".join(f"v(rfout{index})" for index in range(len(TONE_LEVELS)))
-    control = ["set wr_singlescale", "set wr_vecnames", f"save {outputs}",
-               f"tran {step:.6g} {stop:.6g} {TONE_SETTLE:.6g} {step:.6g}", f"wrdata tone.txt {outputs}"]
-    simulate(folder, "tone", "Cueban single-tone amplitude sweep at 1.4 GHz", body, control)
-    columns = [f"v(rfout{index})" for index in range(len(TONE_LEVELS))]
-    table = read_wrdata(folder / "tone.txt", columns, scale="time", stop=stop)
-    return [fit_tones(table["time"], table[column], [FREQUENCY])[0] for column in columns]
+    time, outputs = transient(folder, "tone", "Cueban single-tone amplitude sweep at 1.4 GHz", body,
+                              len(TONE_LEVELS), TONE_SETTLE, TONE_WINDOW)
+    return [fit_tones(time, output, [FREQUENCY])[0] for output in outputs]
 
 
 def transistor_sparameters(folder, header, netlist):
@@ -162,15 +167,9 @@ def model_two_tone(folder, values):
                  f"Vlow{index} low{index} 0 dc 0 sin(0 {size:.6g} {low})",
                  f"Vhigh{index} source{index} low{index} dc 0 sin(0 {size:.6g} {high})",
                  f"Rsource{index} source{index} rfin{index} 50", f"Rload{index} rfout{index} 0 50"]
-    step = PERIOD / STEPS_PER_PERIOD
-    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
-    outputs = " ".join(f"v(rfout{index})" for index in range(len(TWO_TONE_LEVELS)))
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {step:.6g} {stop:.6g} {TWO_TONE_SETTLE:.6g} {step:.6g}",
-               f"wrdata model_two_tone.txt {outputs}"]
-    simulate(folder, "model_two_tone", "Cueban model, two tones 1 MHz apart at 1.4 GHz", body, control)
-    columns = [f"v(rfout{index})" for index in range(len(TWO_TONE_LEVELS))]
-    table = read_wrdata(folder / "model_two_tone.txt", columns, scale="time", stop=stop)
-    return [model.two_tone_products(table["time"], table[column], low, high) for column in columns]
+    time, outputs = transient(folder, "model_two_tone", "Cueban model, two tones 1 MHz apart at 1.4 GHz", body,
+                              len(TWO_TONE_LEVELS), TWO_TONE_SETTLE, TWO_TONE_WINDOW)
+    return [model.two_tone_products(time, output, low, high) for output in outputs]
 
 
 def main():
@@ -178,7 +177,6 @@ def main():
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    environment_number("SIGNOFF_VDD")
     cells = model.read_subcircuits(Path(netlist).read_text())
     analog = model.read_subcircuits((ROOT / "ip" / "cueban.sp").read_text())
     core = model.subcircuit(cells, "cueban_core")
