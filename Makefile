@@ -23,14 +23,23 @@ $(VENV)/installed: requirements.txt pyproject.toml
 	$(VENV)/bin/pip install --quiet --editable .
 	touch $@
 
+# FLOW
+FLOW := build/flow
+FLOW_CORES ?= 3
+
+.PHONY: flow
+
+build: flow
+
+flow: $(FLOW)/cueban_sequencer.json
+
+$(FLOW)/cueban_sequencer.json: rtl/cueban_sequencer.sv $(wildcard flow/*)
+	NUM_CORES=$(FLOW_CORES) YOSYS=$(YOSYS) flow/run.sh
+
 # SEQUENCER NETLIST
 sequencer: $(SEQUENCER)/cueban_sequencer.sp
 
-$(SEQUENCER)/cueban_sequencer.json: rtl/cueban_sequencer.sv scripts/sequencer_synth.tcl
-	mkdir -p $(SEQUENCER)
-	TMPDIR=/tmp $(YOSYS) -q -l $(SEQUENCER)/yosys.log -c scripts/sequencer_synth.tcl
-
-$(SEQUENCER)/cueban_sequencer.sp: $(SEQUENCER)/cueban_sequencer.json scripts/sequencer_spice.py
+$(SEQUENCER)/cueban_sequencer.sp: $(FLOW)/cueban_sequencer.json scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py $< $@
 
 # CORE LAYOUT

@@ -88,6 +88,11 @@ MODEL = [
     Quantity("model", "s21_error_db", "Model against transistors", "S21 at 1.4 GHz", "dB", ".3f"),
     Quantity("model", "iip3_dbm", "IIP3 of the model", "tones of -40 dBm each at 1400 and 1401 MHz", "dBm", ".1f"),
 ]
+FLOW = [
+    Quantity("flow", "route_violations", "Route violations", "after detailed routing", "", ".0f"),
+    Quantity("flow", "setup_slack_ns", "Worst setup slack", "ss_n40C_1v28 and ff_n40C_1v95, 5% derate", "ns", ".3f"),
+    Quantity("flow", "hold_slack_ns", "Worst hold slack", "ss_n40C_1v28 and ff_n40C_1v95, 5% derate", "ns", ".3f"),
+]
 MISMATCH = {
     "rf.s21_db": Quantity("rf", "s21_db", "S21", "", "dB", ".2f"),
     "wakeup.p_active_mw": Quantity("wakeup", "p_active_mw", "Active power", "", "mW", ".3f"),
@@ -303,6 +308,17 @@ def characteristics_block(sheet, quantities, what=""):
     return "\n\n".join([paragraph(text), simple_table(header, rows), *map(paragraph, notes)])
 
 
+def flow_block(sheet):
+    # The flow bench has no corners of its own: the flow times the kit's slow and fast Liberty.
+    folder = sheet.run("flow").corner("flow", TYPICAL)
+    values = run_figures(folder, [quantity.figure for quantity in FLOW])
+    rows = [[quantity.parameter, quantity.conditions, number(quantity, values[quantity.figure]), quantity.unit,
+             limits(quantity, sheet.rows)] for quantity in FLOW]
+    text = (f"{sheet.provenance(['flow'])} The flow bench reads the stock flow's route report and times its final "
+            f"netlist with its parasitics in OpenSTA, one Liberty at a time.")
+    return f"{paragraph(text)}\n\n{simple_table(['Parameter', 'Conditions', 'Value', 'Unit', 'Limit'], rows)}"
+
+
 def mismatch_block(sheet):
     values = read_values(sheet.main.folder / "spec" / "values.csv")
     rows = []
@@ -469,6 +485,7 @@ def write_datasheet(sheet, doc):
         sheet, TIMING, "PD falls 1 ns after a rising clock edge, the latest phase."))
     text = replace_block(text, "model", characteristics_block(
         sheet, MODEL, "The model bench makes the model's parameters afresh at each corner."))
+    text = replace_block(text, "flow", flow_block(sheet))
     text = replace_block(text, "mismatch", mismatch_block(sheet))
     text = replace_block(text, "area", area_block(sheet))
     figures = {}

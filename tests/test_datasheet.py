@@ -215,10 +215,11 @@ FIGURES = {
     "startup": {"iref_min_ua": 70},
     "interrupt": {"ready_max_v": 1e-3, "settle_us": 2.5},
     "model": {"s21_db": 15.2, "s21_error_db": 0.2, "iip3_dbm": -10},
+    "flow": {"route_violations": 0, "setup_slack_ns": 3.7, "hold_slack_ns": 0.3},
 }
 MISMATCH = {"s21_mismatch": [17.1, 16.9, 17.4], "active_power_mismatch": [0.8, 0.7, 0.75],
             "well_bias_limit_mismatch": [0.381, 0.383, 0.382], "sequencer_steps_mismatch": [0.013, 0.017, 0.012]}
-MARKERS = ["characteristics", "timing", "model", "mismatch", "area", "sparameters", "noise_figure", "stability", "wakeup"]
+MARKERS = ["characteristics", "timing", "model", "flow", "mismatch", "area", "sparameters", "noise_figure", "stability", "wakeup"]
 
 
 def corner_value(value, corner):
@@ -234,7 +235,7 @@ def made_up_run(vccs, tmp_path):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
             printed = "".join(f"{name} = {corner_value(value, corner):.6g}\n" for name, value in figures.items())
-            if bench == "model":
+            if bench in ("model", "flow"):
                 (folder / "command.log").write_text(printed)
                 continue
             (folder / "run.log").write_text("No. of Data Rows : 100\n")

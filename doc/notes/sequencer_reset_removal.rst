@@ -9,6 +9,6 @@ Cause: the recovery time of the kit's reset flop is 1.4 to 2.3 ns even at its sl
 and more at 1.0 V, so an edge 1 ns before the removal still counts.
 
 Fix: the first synchroniser stage also takes the inverse of PD as data, so an edge that comes
-before PD has fallen is never counted. This is redundant in the RTL, so the synthesis script stops
-with an error if PD is missing from that flop's input cone. REF_EN, BIAS_EN and READY now come at
+before PD has fallen is never counted. This is redundant in the RTL, so the build stops with an
+error if PD is missing from that flop's input cone in the flow's final netlist (``flow/netlist.tcl``). REF_EN, BIAS_EN and READY now come at
 0.52, 1.02 and 3.77 us at ss_cold, and READY never before 3.50 us.

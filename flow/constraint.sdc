@@ -1,0 +1,22 @@
+current_design cueban_sequencer
+
+# CLOCK
+create_clock -name clk -period 250 [get_ports CLK]
+set_input_transition 1.0 [get_ports {CLK PD}]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PD
+# PD is asynchronous to CLK. It resets every flop and is the first synchroniser stage's data, and the design takes
+# its fall at any phase, so its paths get a bound on their delay and no hold check.
+set_max_delay 10 -ignore_clock_latency -from [get_ports PD]
+set_false_path -hold -from [get_ports PD]
+
+# OUTPUTS
+# REF_EN, BIAS_EN and READY drive analog blocks that have no clock, so they get a bound from the clock pin.
+set_load 0.03 [get_ports REF_EN]
+set_load 0.04 [get_ports BIAS_EN]
+set_load 0.05 [get_ports READY]
+set_max_delay 10 -to [get_ports {REF_EN BIAS_EN READY}]
