@@ -76,9 +76,16 @@ $(MODEL)/cueban_lna.osdi: model/cueban_lna.va
 tt: setup build
 	signoff sim signoff/cueban.toml $(BENCHES) --corner tt --samples 0
 
+# The configurations run side by side, each with its own log, which is printed once both end.
 test: setup build
 	python -m pytest -q -p no:cacheprovider tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/test
+	pids=""; for config in $(CONFIGS); do \
+	    signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 results: setup datasheet
 	for config in $(CONFIGS); do python scripts/results_table.py $$config README.md || exit 1; done

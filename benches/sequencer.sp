@@ -44,6 +44,11 @@ Cready ready 0 50f    ; pin and its wire
 * method, so that a step comes at a wrong edge.
 .option trtol=1
 
+* KLU and device bypass take a run at tt from 22.5 s to 15.0 s of CPU. Over 24 seeds the worst
+* offset moved by at most 19 ps. The macro benches run slower with bypass and keep the defaults
+* (doc/notes/sequencer_flow.rst).
+.option klu bypass=1
+
 .control
 set num_threads=1
 set wr_singlescale

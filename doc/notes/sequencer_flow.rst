@@ -128,3 +128,13 @@ than the README's:
      - 19.2
      - 34.1
      - 1.78
+
+The first CI run on the flow's netlist took 24.5 minutes on 8 cores, 20.7 of them in the benches,
+and the 200 seeds of the sequencer bench took 103 of the benches' 160 CPU-minutes. On the
+sequencer bench alone at tt, ngspice's KLU solver took the CPU time from 22.5 s to 19.5 s, and
+device bypass with it to 15.0 s, for the same 14,800 Newton iterations. Over 24 seeds with both,
+the worst offset moved by at most 7.6e-5 periods (19 ps) from the CI run's and no wake-up came at
+a wrong edge. The wakeup bench at tt ran slower with bypass (88 s against 64 s, with KLU alone
+64 s) and its settling time moved by 15 ns, and the interrupt bench's by 46 ns, so only the
+sequencer bench uses them. The two configurations also run side by side in ``make test``, so the
+drawn core's DRC, LVS and extraction no longer wait for the macro's benches.
