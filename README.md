@@ -142,23 +142,24 @@ holds the rf and wakeup benches over 200 seeds at tt and 40 at ss_cold.
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` at every corner of the locked
 limits (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for rows with samples, over fixed mismatch seeds
 at tt. The run times are for one run on one core at tt, measured with `signoff sim ... -j 1` on the
-extracted core, and each bench's time-out in `minutes` leaves several times that.
+extracted core and the flow's sequencer netlist, with up to seven such runs side by side on 8 cores.
+Each bench's time-out in `minutes` leaves at least twice that.
 
 | Bench | Analyses | Rows | Run time | Minutes |
 |---|---|---|---|---|
-| core | the drawn core with its coils and the reference, .sp 0.1 to 10 GHz, .noise at 1.4 GHz (`signoff/cueban_core.toml`) | core_s21 | 2.0 s | 1 |
-| rf | .sp 0.1 to 10 GHz written as Touchstone, .noise from 0.8 to 2.0 GHz with a point at 1.4 GHz | s21, s11, noise_figure, stability, stability_mu | 3.0 s | 1 |
-| wakeup | whole macro with its sequencer, PD falling 1 ns after a rising CLK edge, 15 us | wakeup_settling, ready_after_settling, well_bias_limit, active_power | 38 s | 3 |
-| interrupt | whole macro, PD raised again 1 us into a wake-up for 1 us, then falling at the late phase, 17 us | interrupt_ready_low, interrupt_settling, interrupt_ready_after_settling | 59 s | 5 |
-| sleep | VDD ramps in 2 us with PD high and CLK stopped, then 5 us asleep | sleep_current, sleep_ready_low | 7.3 s | 1 |
-| startup | the reference loaded by the core, VDD ramps of 0.1 us, 10 us and 1 ms | reference_startup | 7.6 s | 1 |
-| main | whole macro wakes, then a -40 dBm tone at 1.4 GHz from READY | function_typical, function | 37 s | 3 |
-| bodybias | reference and core, 5 us from a supply step | body_bias_current, well_bias_alone | 2.3 s | 1 |
-| sequencer | the sequencer alone with its macro loads, two wake-ups at opposite PD phases, 10 us | sequencer_steps_mismatch (200 seeds) | 12 s | 2 |
-| noise_reference | a matched 3 dB pad through the rf bench's noise path | noise_reference | 1.1 s | 1 |
-| model | command: block runs of the macro (operating point, each MIM and Rbig alone, .noise, single tones of -40 to -28 dBm for 34 ns), the model's parameters from them, then .sp of model and transistors and two tones on the model (`benches/model.py`) | model_agreement, model_s21, iip3 | 12 s | 2 |
-| flow | command, no corners: the flow's route report, and OpenSTA on its final netlist and parasitics with one Liberty at a time (slow, fast) and a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold | 2 s | 1 |
-| logic | command, no corners: the sequencer's RTL in Icarus, a self-checking bench over PD phases, PD raised at every step and clock stops, and a reset test (`tb/`) | sequencer_bench, sequencer_reset | 1.0 s | 1 |
+| core | the drawn core with its coils and the reference, .sp 0.1 to 10 GHz, .noise at 1.4 GHz (`signoff/cueban_core.toml`) | core_s21 | 3.3 s | 1 |
+| rf | .sp 0.1 to 10 GHz written as Touchstone, .noise from 0.8 to 2.0 GHz with a point at 1.4 GHz | s21, s11, noise_figure, stability, stability_mu | 3.1 s | 1 |
+| wakeup | whole macro with its sequencer, PD falling 1 ns after a rising CLK edge, 15 us | wakeup_settling, ready_after_settling, well_bias_limit, active_power | 63 s | 3 |
+| interrupt | whole macro, PD raised again 1 us into a wake-up for 1 us, then falling at the late phase, 17 us | interrupt_ready_low, interrupt_settling, interrupt_ready_after_settling | 79 s | 5 |
+| sleep | VDD ramps in 2 us with PD high and CLK stopped, then 5 us asleep | sleep_current, sleep_ready_low | 11 s | 1 |
+| startup | the reference loaded by the core, VDD ramps of 0.1 us, 10 us and 1 ms | reference_startup | 7.0 s | 1 |
+| main | whole macro wakes, then a -40 dBm tone at 1.4 GHz from READY | function_typical, function | 49 s | 3 |
+| bodybias | reference and core, 5 us from a supply step | body_bias_current, well_bias_alone | 3.3 s | 1 |
+| sequencer | the sequencer alone with its macro loads, two wake-ups at opposite PD phases, 10 us | sequencer_steps_mismatch (200 seeds) | 16 s | 2 |
+| noise_reference | a matched 3 dB pad through the rf bench's noise path | noise_reference | 1.6 s | 1 |
+| model | command: block runs of the macro (operating point, each MIM and Rbig alone, .noise, single tones of -40 to -28 dBm for 34 ns), the model's parameters from them, then .sp of model and transistors and two tones on the model (`benches/model.py`) | model_agreement, model_s21, iip3 | 13 s | 2 |
+| flow | command, no corners: the flow's route report, and OpenSTA on its final netlist and parasitics with one Liberty at a time (slow, fast) and a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold | 2.4 s | 1 |
+| logic | command, no corners: the sequencer's RTL in Icarus, a self-checking bench over PD phases, PD raised at every step and clock stops, and a reset test (`tb/`) | sequencer_bench, sequencer_reset | 1.2 s | 1 |
 
 The logic bench compiles the two benches in `tb/` with the RTL in Icarus 13 and runs them. The
 self-checking bench drops PD at nine phases, from 1 ns after a rising clock edge to 1 ns before one,
