@@ -184,7 +184,7 @@ def model_parameters(input_device, cascode, caps, capacitors, coil, rbias):
           + wire("g", "vwell", "vss", "vdd", "igb", "xr"))
     cin = ct + cp
 
-    # Cascode: M1's current divides between M2's source and M1's own output, with the drain node's capacitance.
+    # Cascode: M1's current divides between M2's source, M1's own output and the capacitance at M1's drain.
     cx = (cascode["cgs"] + cascode["cbs"] + input_device["cbd"]
           + wire("x", "s", "vss", "vdd", "vwell", "igb"))
     share = (cascode["gm"] + cascode["gmb"]) / abs(cascode["gm"] + cascode["gmb"] + input_device["gds"] + 1j * omega * cx)

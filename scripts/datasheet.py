@@ -312,8 +312,10 @@ def flow_block(sheet):
     # The flow bench has no corners of its own: the flow times the kit's slow and fast Liberty.
     folder = sheet.run("flow").corner("flow", TYPICAL)
     values = run_figures(folder, [quantity.figure for quantity in FLOW])
+    # Its rows sit at tt only because the flow has no corner of signoff's, so the limit is given without one.
     rows = [[quantity.parameter, quantity.conditions, number(quantity, values[quantity.figure]), quantity.unit,
-             limits(quantity, sheet.rows)] for quantity in FLOW]
+             ", ".join(limit_text(row) for row in sheet.rows if row["figure"] == f"flow.{quantity.figure}")]
+            for quantity in FLOW]
     text = (f"{sheet.provenance(['flow'])} The flow bench reads the stock flow's route report and times its final "
             f"netlist with its parasitics in OpenSTA, one Liberty at a time.")
     return f"{paragraph(text)}\n\n{simple_table(['Parameter', 'Conditions', 'Value', 'Unit', 'Limit'], rows)}"
