@@ -8,7 +8,7 @@ Xloud vdd 0 rfin_loud rfout_loud vdd vdd cueban_analog
 
 * TONES
 * 1400 and 1401 MHz. 6.325 mV and 11.247 mV peak open-circuit are -40 and -35 dBm available for
-* each tone from 50 ohm. From -30 to -25 dBm the third-order products rose 3.6 dB for each dB.
+* each tone from 50 ohm, below the levels where higher orders join in (doc/notes/tone_levels.rst).
 Vlow_quiet low_quiet 0 dc 0 sin(0 6.325m 1.4e9)
 Vhigh_quiet source_quiet low_quiet dc 0 sin(0 6.325m 1.401e9)
 Rsource_quiet source_quiet rfin_quiet 50

@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 from measure import MeasureError
+from measure.spice import logical_lines
 from measure.tone import fit_tones
 
 FREQUENCY = 1.4e9  # Hz
@@ -23,17 +24,9 @@ def spice_number(text):
 
 # NETLIST
 def read_subcircuits(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-
     cells = {}
     name = None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt":
             name = words[1]

@@ -9,6 +9,20 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 STOP_TOLERANCE = 1e-6  # relative
 
 
+def logical_lines(text):
+    # A line that starts with '+' continues the last line that is not a comment. Text after ';' is a comment.
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_wrdata(path, columns, scale, stop=None):
     path = Path(path)
     if not path.is_file():

@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+from measure.spice import logical_lines
+
 TOP = "cueban_sequencer"
 TOP_PORTS = ["VDD", "VSS", "CLK", "PD", "REF_EN", "BIAS_EN", "READY"]
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -20,19 +22,9 @@ MOS = re.compile(r"^(X\S+ (?:\S+ ){4}sky130_fd_pr__\S*fet\S*) w=(\S+)u l=(\S+)u$
 
 def read_kit(path: Path) -> dict[str, list[str]]:
     cells = {}
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
     name = None
-    for line in lines:
+    for line in logical_lines(path.read_text()):
         words = line.split()
-        if not words:
-            continue
         if words[0].lower() == ".subckt":
             name = words[1]
             cells[name] = [line]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.spice import read_wrdata
+from measure.spice import logical_lines, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 GOOD = """ time            v(b)            v(a)
@@ -83,3 +83,8 @@ def test_ngspice_file_cut_part_way_fails(short_run, tmp_path):
         read_wrdata(cut, ["v(in)", "v(out)"], scale="time")
     shutil.copy(short_run, tmp_path / "whole.txt")
     read_wrdata(tmp_path / "whole.txt", ["v(in)", "v(out)"], scale="time")
+
+
+def test_logical_lines_join_continuations_past_comments():
+    text = "X1 a b ; first half\n* a comment\n+ c d cell w=1\n\n  + l=2\n.ends\n"
+    assert logical_lines(text) == ["X1 a b c d cell w=1 l=2", ".ends"]
