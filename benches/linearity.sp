@@ -3,8 +3,8 @@ Cueban two-tone intermodulation of the transistors at 1.4 GHz
 
 * The sequencer holds REF_EN and BIAS_EN at VDD once READY is high, so both enables sit on the supply.
 Vdd vdd 0 {vdd}
-Xquiet vdd 0 rfin_quiet rfout_quiet vdd vdd 0 0 cueban_analog
-Xloud vdd 0 rfin_loud rfout_loud vdd vdd 0 0 cueban_analog
+Xquiet vdd 0 rfin_quiet rfout_quiet vdd vdd 0 0 cueban_analog_board
+Xloud vdd 0 rfin_loud rfout_loud vdd vdd 0 0 cueban_analog_board
 
 * TONES
 * 1400 and 1401 MHz. 3.557 mV and 6.325 mV peak open-circuit are -45 and -40 dBm available for

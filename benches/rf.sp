@@ -3,7 +3,7 @@ Cueban small-signal S-parameters from 0.1 to 20 GHz and noise from 0.8 to 2.0 GH
 
 * The sequencer holds REF_EN and BIAS_EN at VDD once READY is high, and has no part in a
 * small-signal run, so the analog macro is biased with both enables on its supply.
-Xdut vdd 0 rfin rfout vdd vdd gain_sel power_sel cueban_analog
+Xdut vdd 0 rfin rfout vdd vdd gain_sel power_sel cueban_analog_board
 Vdd vdd 0 {vdd}
 Vgain gain_sel 0 0
 Vpower power_sel 0 0
