@@ -8,8 +8,10 @@ Vdd vdd 0 pwl(0 0 0.1u {vdd})
 Ren vdd en 100k
 
 * BLOCKS
-Xref vdd 0 en 0 igb ibb cueban_iref
-Xcore vdd 0 rfin lga g s d rfout en igb ibb vwell cueban_core
+* The blocks sit in the package, so their supply arrives through the bonds.
+Xpackage vdd 0 vddc vssc rfin lga g s d rfout cueban_package
+Xref vddc vssc en vssc igb ibb cueban_iref
+Xcore vddc vssc rfin lga g s d rfout en igb ibb vwell cueban_core
 Xlg lga g cueban_coil l=40n
 Xls s 0 cueban_coil l=1.1n
 * The load coil is a short here. Its loss would set a few mV across the core's output resistor,

@@ -1,14 +1,14 @@
-Cueban drawn core with its coils and the reference, S-parameters at 1.4 GHz
+Cueban drawn core with its coils and the reference in the package, S-parameters at 1.4 GHz
 .include ip/cueban_iref.sp
 .include ip/cueban_coil.sp
+.include ip/cueban.sp
 
 * The reference and the coils stay schematic, so they are included here rather than listed as
-* cells. Both enables sit on the supply, as after a wake-up, and POWER_SEL is low for full power.
-Xref vdd 0 vdd 0 igb ibb cueban_iref
-Xcore vdd 0 rfin lga g s d rfout vdd igb ibb vwell cueban_core
-Xlg lga g cueban_coil l=40n
-Xls s 0 cueban_coil l=1.1n
-Xld vdd d cueban_coil l=26n
+* cells, and the package comes with the board's level. Both enables sit on the chip's supply, as
+* after a wake-up, and POWER_SEL is low for full power.
+Xref vddc vssc vddc vssc igb ibb cueban_iref
+Xcore vddc vssc rfin lga g s d rfout vddc igb ibb vwell cueban_core
+Xmount vdd 0 vddc vssc rfin lga g s d rfout cueban_mount
 Vdd vdd 0 {vdd}
 
 * PORTS

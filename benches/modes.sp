@@ -37,11 +37,13 @@ Rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(clk) v(ready) v(vdd) v(low_gain) v(low_power) v(xdut.gain_sel) v(xdut.power_sel) v(xdut.xanalog.vwell) v(xdut.xanalog.xld.mid) v(xdut.xanalog.d) vdd#branch
+save v(pd) v(clk) v(ready) v(vdd) v(low_gain) v(low_power) v(xdut.xchip.gain_sel) v(xdut.xchip.power_sel) v(xdut.xchip.xanalog.vwell) v(xdut.xmount.xld.mid) v(xdut.d) vdd#branch
 tran 50n 24.5u
-let vwell = v(xdut.xanalog.vwell)
-let isense = v(xdut.xanalog.xld.mid) - v(xdut.xanalog.d)
+let vwell = v(xdut.xchip.xanalog.vwell)
+let gain_sel = v(xdut.xchip.gain_sel)
+let power_sel = v(xdut.xchip.power_sel)
+let isense = v(xdut.xmount.xld.mid) - v(xdut.d)
 let ivdd = -i(vdd)
-wrdata modes.txt v(pd) v(clk) v(ready) v(vdd) v(low_gain) v(low_power) v(xdut.gain_sel) v(xdut.power_sel) vwell isense ivdd
+wrdata modes.txt v(pd) v(clk) v(ready) v(vdd) v(low_gain) v(low_power) gain_sel power_sel vwell isense ivdd
 .endc
 .end

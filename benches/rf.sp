@@ -18,10 +18,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The analog macro's supply power, without the sequencer's clock power of about 1 uW.
+* The analog macro's supply power, without the sequencer's clock power of about 1 uW, and the
+* input device's well bias.
 op
 let power_mw = -v(vdd)*i(vdd)*1000
-print power_mw
+let vwell_v = v(xdut.xchip.vwell)
+print power_mw vwell_v
 
 * 200 points from 0.1 to 20 GHz put one at 1.4 GHz and one at 10 GHz.
 sp lin 200 0.1e9 20e9

@@ -1,4 +1,5 @@
 cueban reference start-up on supply ramps of 0.1 us, 10 us and 1 ms
+.include ip/cueban.sp
 
 * SUPPLY RAMPS
 VFAST VDD_FAST 0 pwl(0 0 1u 0 1.1u {vdd})
@@ -11,30 +12,27 @@ RFAST VDD_FAST EN_FAST 100k
 RMID VDD_MID EN_MID 100k
 RSLOW VDD_SLOW EN_SLOW 100k
 
-* REFERENCES
-XFAST VDD_FAST 0 EN_FAST 0 IGB_FAST IBB_FAST cueban_iref
-XMID VDD_MID 0 EN_MID 0 IGB_MID IBB_MID cueban_iref
-XSLOW VDD_SLOW 0 EN_SLOW 0 IGB_SLOW IBB_SLOW cueban_iref
-
-* LOADS
-XCORE_FAST VDD_FAST 0 RFIN_FAST LGA_FAST G_FAST S_FAST D_FAST RFOUT_FAST EN_FAST IGB_FAST IBB_FAST VWELL_FAST cueban_core
-XCORE_MID VDD_MID 0 RFIN_MID LGA_MID G_MID S_MID D_MID RFOUT_MID EN_MID IGB_MID IBB_MID VWELL_MID cueban_core
-XCORE_SLOW VDD_SLOW 0 RFIN_SLOW LGA_SLOW G_SLOW S_SLOW D_SLOW RFOUT_SLOW EN_SLOW IGB_SLOW IBB_SLOW VWELL_SLOW cueban_core
-XLG_FAST LGA_FAST G_FAST cueban_coil l=40n
-XLS_FAST S_FAST 0 cueban_coil l=1.1n
-XLD_FAST VDD_FAST D_FAST cueban_coil l=26.4n
-XLG_MID LGA_MID G_MID cueban_coil l=40n
-XLS_MID S_MID 0 cueban_coil l=1.1n
-XLD_MID VDD_MID D_MID cueban_coil l=26.4n
-XLG_SLOW LGA_SLOW G_SLOW cueban_coil l=40n
-XLS_SLOW S_SLOW 0 cueban_coil l=1.1n
-XLD_SLOW VDD_SLOW D_SLOW cueban_coil l=26.4n
+* PACKAGE AND BOARD
+* Each copy sits in the package on the board, with the coils and the 50 ohm ports, as in the macro.
+XMOUNT_FAST VDD_FAST 0 VDDC_FAST VSSC_FAST RFIN_FAST LGA_FAST G_FAST S_FAST D_FAST RFOUT_FAST cueban_mount
+XMOUNT_MID VDD_MID 0 VDDC_MID VSSC_MID RFIN_MID LGA_MID G_MID S_MID D_MID RFOUT_MID cueban_mount
+XMOUNT_SLOW VDD_SLOW 0 VDDC_SLOW VSSC_SLOW RFIN_SLOW LGA_SLOW G_SLOW S_SLOW D_SLOW RFOUT_SLOW cueban_mount
 RIN_FAST RFIN_FAST 0 50
 RIN_MID RFIN_MID 0 50
 RIN_SLOW RFIN_SLOW 0 50
 ROUT_FAST RFOUT_FAST 0 50
 ROUT_MID RFOUT_MID 0 50
 ROUT_SLOW RFOUT_SLOW 0 50
+
+* REFERENCES
+XFAST VDDC_FAST VSSC_FAST EN_FAST VSSC_FAST IGB_FAST IBB_FAST cueban_iref
+XMID VDDC_MID VSSC_MID EN_MID VSSC_MID IGB_MID IBB_MID cueban_iref
+XSLOW VDDC_SLOW VSSC_SLOW EN_SLOW VSSC_SLOW IGB_SLOW IBB_SLOW cueban_iref
+
+* LOADS
+XCORE_FAST VDDC_FAST VSSC_FAST RFIN_FAST LGA_FAST G_FAST S_FAST D_FAST RFOUT_FAST EN_FAST IGB_FAST IBB_FAST VWELL_FAST cueban_core
+XCORE_MID VDDC_MID VSSC_MID RFIN_MID LGA_MID G_MID S_MID D_MID RFOUT_MID EN_MID IGB_MID IBB_MID VWELL_MID cueban_core
+XCORE_SLOW VDDC_SLOW VSSC_SLOW RFIN_SLOW LGA_SLOW G_SLOW S_SLOW D_SLOW RFOUT_SLOW EN_SLOW IGB_SLOW IBB_SLOW VWELL_SLOW cueban_core
 
 * LEG CURRENTS
 * Ports 5 and 6 are IGB and IBB, given by number because ngspice ignores a port name here.

@@ -28,10 +28,10 @@ Rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(ready) v(vdd) v(xdut.xanalog.vwell) v(xdut.xanalog.xld.mid) v(xdut.xanalog.d) vdd#branch
+save v(pd) v(ready) v(vdd) v(xdut.xchip.xanalog.vwell) v(xdut.xmount.xld.mid) v(xdut.d) vdd#branch
 tran 50n 15u
-let vwell = v(xdut.xanalog.vwell)
-let isense = v(xdut.xanalog.xld.mid) - v(xdut.xanalog.d)
+let vwell = v(xdut.xchip.xanalog.vwell)
+let isense = v(xdut.xmount.xld.mid) - v(xdut.d)
 let ivdd = -i(vdd)
 wrdata wakeup.txt v(pd) v(ready) v(vdd) vwell isense ivdd
 .endc

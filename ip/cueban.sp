@@ -43,7 +43,7 @@ Cpad_rfout RFOUT VSSC 100f
 Xpackage VDD VSS VDDC VSSC RFIN LGA G S D RFOUT cueban_package
 Xlg LGA GR cueban_coil l=40n
 Xls S VSS cueban_coil l=1.1n
-Xld VDD D cueban_coil l=26.4n
+Xld VDD D cueban_coil l=21.5n
 
 * GATE RESISTANCE
 * Extraction gives capacitance only and the nfet model has no gate resistance, so M1's poly gate

@@ -6,12 +6,19 @@
 XM1 X G S VWELL sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=9.28 ps=15.86    ; gm/ID near 14 at 600 uA, fT near 20 GHz with VWELL 0.4 V
 
 * CASCODE
-XM2 D VDD X VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=9.28 ps=15.86    ; as wide as M1, keeps M1's drain at 0.18 V or more (ss, 1.0 V, 0 C)
+XM2 D VCAS X VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=9.28 ps=15.86    ; as wide as M1, keeps M1's drain at 0.18 V or more (ss, 1.0 V, 0 C)
+
+* CASCODE GATE
+* M2's gate is held at RF to M1's source, not to the chip's ground. In the package the chip's ground
+* rides on its bond, and with M2's gate decoupled to it the amplifier was potentially unstable from
+* 2 to 8 GHz (doc/notes/package.rst). The gate is fed from VDD through a resistor, so no DC flows.
+XRCAS VDD VCAS VSS sky130_fd_pr__res_high_po_0p35 l=1.5    ; 2.5 kohm at tt, also damps the gate loop
+XCCAS VCAS S sky130_fd_pr__cap_mim_m3_1 w=17 l=17      ; 0.6 pF, about four times M2's gate capacitance
 
 * OUTPUT RESISTOR
 * It lowers the drain node's resistance, so the L-match's Q falls and S22 holds against the MIM's
-* corner spread of 12%. It also damps the cascode above the band.
-XRSH D VDD VSS sky130_fd_pr__res_high_po_0p35 l=3.05    ; 4.0 kohm at tt, 3.5 to 4.5 kohm over the corners
+* corner spread of 12% and the pad at D. It also damps the cascode above the band.
+XRSH D VDD VSS sky130_fd_pr__res_high_po_0p35 l=1.5    ; 2.5 kohm at tt, S22 under -9 dB at every corner
 
 * GATE-BIAS REPLICA
 * Four fingers rather than one halve the replica's offset. A one-finger replica set a standard
@@ -23,10 +30,10 @@ XM1R4 XR IGB VSS VWELL sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 
 * The replica cascode holds the replica's drain at VDD less M2's gate-source voltage, as M1's is.
 * It stays saturated because M1's gate sits above its drain at every corner.
-XM2R1 IGB VDD XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; one finger of M2 each
-XM2R2 IGB VDD XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2R3 IGB VDD XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2R4 IGB VDD XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2R1 IGB VCAS XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; one finger of M2 each
+XM2R2 IGB VCAS XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2R3 IGB VCAS XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2R4 IGB VCAS XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * GATE RESISTOR
 XRBIG1 IGB RG1 VSS sky130_fd_pr__res_high_po_0p35 l=31.5    ; two 32.3 kohm segments, 64.6 kohm in all
@@ -72,15 +79,18 @@ XMNW BIAS_W BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.
 XMCW VWELL BIAS_W VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58    ; holds VWELL under 6 mV at ss and 1.0 V while IBB flows through the divider
 
 * MIM CAPACITORS
-* Units stay under 30 um a side, so Cdc and Cdec are four units each.
-XCEX G S sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5    ; 0.18 pF, since the drawn gate wiring adds about 32 fF; Ct near 0.26 pF for an input Q near 4
+* Units stay under 30 um a side, so Cdc is four units.
+XCEX G S sky130_fd_pr__cap_mim_m3_1 w=7 l=7    ; 0.10 pF, since the G pad adds 100 fF and the drawn gate wiring about 32 fF
 XCDC1 LGA RFIN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5    ; 3.0 pF in all, about twelve times Ct
 XCDC2 LGA RFIN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 XCDC3 LGA RFIN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 XCDC4 LGA RFIN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-XCOUT RFOUT D sky130_fd_pr__cap_mim_m3_1 w=14 l=14    ; 0.40 pF series arm of the L-match with Ld of 26 nH
-XCDEC1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5    ; 4 pF in all, holds M2's gate and Ld's top at RF ground
-XCDEC2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCDEC3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCDEC4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCOUT RFOUT D sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5    ; 0.43 pF series arm of the L-match with Ld of 21.5 nH and the pad at D
+
+* DECOUPLING
+* The supply and ground bonds with a plain capacitor between them form a loop resonant near 1.8 GHz.
+* The series resistor damps it to a Q under 1.
+XRDEC VDD DEC sky130_fd_pr__res_generic_po w=16 l=9.94    ; 30 ohm, about the loop's 22 ohm characteristic impedance
+XCDEC1 DEC VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5    ; 2 pF in all
+XCDEC2 DEC VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 .ends cueban_core

@@ -3,12 +3,11 @@ from pathlib import Path
 
 import gdstk
 
-from cueban_core import Drawing, fet, head_contact, resistors, via1_at
+from cueban_core import Drawing, fet, head_contact, poly_resistor, resistors, via1_at
 
 PITCH = 0.44  # gate pitch of the switches, 0.29 um of diffusion between gates
 FINGER = 10.0
 BUS = 2.5
-HEAD = 1.5  # poly beyond each end of a res_generic_po body
 
 
 # SWITCHES
@@ -53,24 +52,6 @@ def wells(d, x0, y0, x1, y1, metal_sides):
     d.ring(x0 - 1.32, y0 - 1.32, x1 + 1.32, y1 + 1.32, "ntap", metal_sides=metal_sides["vdd"])
     d.ring(x0 - 2.74, y0 - 2.74, x1 + 2.74, y1 + 2.74, "ptap", metal_sides=metal_sides["vss"])
     return (x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
-
-
-# T SECTION
-def poly_resistor(d, x, y, width, length):
-    """res_generic_po with its current along y and four rows of contacts in each head; returns the heads."""
-    d.box("poly", x, y - HEAD, x + width, y + length + HEAD)
-    d.box("polyres", x, y, x + width, y + length)
-    heads = []
-    for low, high in ((y - HEAD, y - 0.12), (y + length + 0.12, y + length + HEAD)):
-        d.box("npc", x - 0.1, low - 0.1, x + width + 0.1, high + 0.02)
-        d.cuts("licon", x + 0.08, low + 0.08, x + width - 0.08, high - 0.08, 0.17, 0.17)
-        d.box("li", x, low, x + width, high)
-        d.cuts("mcon", x + 0.06, low + 0.06, x + width - 0.06, high - 0.06, 0.17, 0.19)
-        d.box("met1", x, low, x + width, high)
-        d.cuts("via1", x + 0.085, low + 0.085, x + width - 0.085, high - 0.085, 0.15, 0.17)
-        d.box("met2", x, low, x + width, high)
-        heads.append((x, low, x + width, high))
-    return heads
 
 
 def riser(d, x, y, high):

@@ -25,6 +25,7 @@ CUTS = {
 NPN = "sky130_fd_pr__rf_npn_05v5_W1p00L1p00"
 PITCH = 0.48  # gate pitch of a finger array
 FINGER_W = 3.0
+HEAD = 1.5  # poly beyond each end of a res_generic_po body
 
 
 def nm(value):
@@ -328,6 +329,23 @@ def resistors(d, x, y, count, length, pitch):
     return points
 
 
+def poly_resistor(d, x, y, width, length):
+    """res_generic_po with its current along y and four rows of contacts in each head; returns the heads."""
+    d.box("poly", x, y - HEAD, x + width, y + length + HEAD)
+    d.box("polyres", x, y, x + width, y + length)
+    heads = []
+    for low, high in ((y - HEAD, y - 0.12), (y + length + 0.12, y + length + HEAD)):
+        d.box("npc", x - 0.1, low - 0.1, x + width + 0.1, high + 0.02)
+        d.cuts("licon", x + 0.08, low + 0.08, x + width - 0.08, high - 0.08, 0.17, 0.17)
+        d.box("li", x, low, x + width, high)
+        d.cuts("mcon", x + 0.06, low + 0.06, x + width - 0.06, high - 0.06, 0.17, 0.19)
+        d.box("met1", x, low, x + width, high)
+        d.cuts("via1", x + 0.085, low + 0.085, x + width - 0.085, high - 0.085, 0.15, 0.17)
+        d.box("met2", x, low, x + width, high)
+        heads.append((x, low, x + width, high))
+    return heads
+
+
 def head_contact(d, point):
     x, y = point
     d.box("met1", x - 0.175, y - 0.9, x + 0.175, y + 0.9)
@@ -425,10 +443,11 @@ def build(cell):
     cascodes(d, X, y0, y2)
 
     # CAPACITORS
-    mim_bank(d, 2.5, 2.5, 22.5, 2, 2)
+    mim_bank(d, 2.5, 2.5, 22.5, 2, 1)
     mim_bank(d, 2.5, 54.0, 19.5, 2, 2)
-    mim_bank(d, X - 19.2, y0 - 4.0, 9.5, 1, 1)
-    mim_bank(d, 70.0, 79.5, 14.0, 1, 1)
+    mim_bank(d, X - 16.7, y0 - 1.5, 7.0, 1, 1)
+    mim_bank(d, 70.0, 79.5, 14.5, 1, 1)
+    mim_bank(d, 86.2, 79.5, 17.0, 1, 1)
 
     # Cex bottom plate to S, top plate to G
     d.box("met3", X - 9.6, y0 - 2.6, X - 8.0, y0 - 0.9)
@@ -444,7 +463,7 @@ def build(cell):
     # Its upper head sits on the end of the D bar. The lower head has its own met4 strap to the trunk,
     # apart from M2's gate feed, so that the resistor's RF current stays out of M2's gate.
     shunt_x, drain_y = 92.0, y2 + w + 2.25
-    shunt = resistors(d, shunt_x, drain_y - 1.04 - 3.05, 1, 3.05, 1.0)
+    shunt = resistors(d, shunt_x, drain_y - 1.04 - 1.5, 1, 1.5, 1.0)
     for point in shunt:
         head_contact(d, point)
     via1_at(d, shunt_x, drain_y)
@@ -455,28 +474,46 @@ def build(cell):
     d.box("met4", x + 1.0, 50.8, x + 2.0, y + 0.5)
 
     # SUPPLY TRUNKS
-    # VSS on met3 from Cdec's bottom plate, VDD on met4 from its top plates
+    # VSS on met3 from Cdec's bottom plate, VDD on met4
     d.box("met3", 2.3, 49.2, 101.0, 50.2)
     d.box("met3", 49.2, 2.3, 101.0, 3.5)
+    d.box("met3", 48.0, 24.0, 49.2, 50.2)
     d.box("met4", 2.3, 50.8, 101.0, 51.8)
-    for left in (2.5, 26.5):
-        d.box("met4", left + 8.0, 48.5, left + 14.5, 51.8)
+
+    # DECOUPLING
+    # Cdec's top plates reach VDD through the damping resistor above them.
+    bottom, top = poly_resistor(d, 5.0, 31.0, 16.0, 9.94)
+    for low, high, reach in ((bottom[1], bottom[3], 20.0), (top[1], top[3], 51.8)):
+        d.stack(11.0, low + 0.1, 15.0, high - 0.1, "met2", "met4")
+        d.box("met4", 11.0, min(low, reach), 15.0, max(high, reach))
     d.box("met3", 70.0, 50.0, 72.0, 54.07)
     d.stack(70.0, 53.66, 72.0, 54.07, "met1", "met3")
     d.stack(79.5, 50.8, 80.5, 51.8, "met2", "met4")
     d.box("met2", 79.8, 50.8, 80.2, y0 - 6.51)
     d.cuts("via1", 79.8, y0 - 6.92, 80.2, y0 - 6.51, 0.15, 0.17)
-    d.box("met2", end + 0.8, y0 + w + 2.51, end + 1.2, y2 + w + 1.25)
-    d.cuts("via1", end + 0.8, y0 + w + 2.51, end + 1.2, y0 + w + 2.92, 0.15, 0.17)
-    d.cuts("via1", end + 0.8, y2 + w + 0.35, end + 1.2, y2 + w + 1.15, 0.15, 0.17)
 
-    # CASCODE GATE FEED
-    # M2's gate strap drops through a stack at its right end onto a met4 strap of its own to the VDD
-    # trunk. Its only path had been the n-well ring's li sides, about 230 ohm, and a common-gate stage
-    # needs its gate at RF ground. The stack stays 1.6 um below the D bar.
+    # CASCODE GATE
+    # M2's gate strap drops through a stack at its right end and rises on met4 to Ccas's top plate,
+    # right of Cout. The stack stays 1.6 um below the D bar. Rcas feeds the plate from the met4 strap
+    # of Rsh's lower head, which is VDD.
     d.box("met1", 87.0, y2 - 0.7, 91.2, y2 + w + 1.25)
     d.stack(87.0, y2 - 0.7, 91.2, y2 + w - 0.1, "met1", "met4")
-    d.box("met4", 89.0, 50.8, 91.2, y2 - 0.7)
+    d.box("met4", 89.0, y2 + w - 0.1, 91.2, 80.0)
+    feed = resistors(d, 96.5, 66.0, 1, 1.5, 1.0)
+    for point in feed:
+        head_contact(d, point)
+        x, y = point
+        d.stack(x - 0.5, y - 0.5, x + 0.5, y + 0.5, "met1", "met4")
+    x, y = feed[0]
+    d.box("met4", 93.0, y - 0.5, x + 0.5, y + 0.5)
+    x, y = feed[-1]
+    d.box("met4", x - 0.5, y - 0.5, x + 0.5, 80.0)
+
+    # Ccas's bottom plate down the right edge to the end of the S bar
+    d.box("met3", 101.5, 57.5, 102.5, 79.5)
+    d.box("met3", 86.5, 57.5, 102.5, 59.0)
+    d.box("met3", 86.5, 57.5, 87.5, y0 - 0.9)
+    d.cuts("via2", 86.6, y0 - 2.5, 87.4, y0 - 1.0, 0.2, 0.2)
 
     # DIVIDER AND RBIG
     divider = resistors(d, 53.5, 6.0, 20, 38.9, 0.83)

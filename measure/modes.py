@@ -8,9 +8,9 @@ FINAL_WINDOW = 0.5e-6  # s, before the next change
 READY_EDGE = 4  # rising clock edges after a change, after which READY must be low
 READY_DELAY = 100e-9  # s, after that edge
 PINS = {"v(low_gain)": "low_gain", "v(low_power)": "low_power"}
-OUTPUTS = {"v(low_gain)": "v(xdut.gain_sel)", "v(low_power)": "v(xdut.power_sel)"}
-COLUMNS = ["v(pd)", "v(clk)", "v(ready)", "v(vdd)", "v(low_gain)", "v(low_power)", "v(xdut.gain_sel)",
-           "v(xdut.power_sel)", "vwell", "isense", "ivdd"]
+OUTPUTS = {"v(low_gain)": "gain_sel", "v(low_power)": "power_sel"}
+COLUMNS = ["v(pd)", "v(clk)", "v(ready)", "v(vdd)", "v(low_gain)", "v(low_power)", "gain_sel",
+           "power_sel", "vwell", "isense", "ivdd"]
 
 
 def until(table, stop):

@@ -53,8 +53,8 @@ def waveforms(ready_delay=11 * PERIOD, ready_glitch=None, drop_change=None, powe
         pins[pin] = np.where(time >= moment, VDD * level, pins[pin])
     pins["low_power"] = np.where(time >= SECOND_POWER, VDD, pins["low_power"])
     table["v(low_gain)"], table["v(low_power)"] = pins["low_gain"], pins["low_power"]
-    table["v(xdut.gain_sel)"] = np.where(time > RUN_TIME - 2e-6, pins["low_gain"], 0.0)
-    table["v(xdut.power_sel)"] = np.where(time > RUN_TIME - 2e-6, VDD * power_end, 0.0)
+    table["gain_sel"] = np.where(time > RUN_TIME - 2e-6, pins["low_gain"], 0.0)
+    table["power_sel"] = np.where(time > RUN_TIME - 2e-6, VDD * power_end, 0.0)
 
     # first wake-up, then each load moves the current with one time constant
     wake = PD_EDGES[0][0]
