@@ -6,6 +6,7 @@ FREQUENCY = 1.4e9  # Hz
 SWEEP_START = 0.1e9  # Hz
 SWEEP_STOP = 20e9  # Hz
 STABILITY_STOP = 10e9  # Hz, the band of the stability rows
+MU_BAND = (1e9, 20e9)  # Hz, the band of the mu_band rows
 
 
 def main():
@@ -14,6 +15,7 @@ def main():
     s = sparams.at_frequency(network, FREQUENCY)
     inoise = noise.read_input_noise(folder / "noise.txt", FREQUENCY)
     band = sparams.band(network, SWEEP_START, STABILITY_STOP)
+    mu_band, mu_band_frequency = sparams.lowest_mu_at(sparams.band(network, *MU_BAND))
 
     emit({
         "s21_db": sparams.magnitude_db(s[1, 0]),
@@ -23,6 +25,8 @@ def main():
         "k_min": sparams.lowest_k(band),
         "mu_min": sparams.lowest_mu(band),
         "stability_wide": min(sparams.lowest_k(network), sparams.lowest_mu(network)),
+        "mu_band": mu_band,
+        "mu_band_ghz": mu_band_frequency / 1e9,
         "nf_db": noise.noise_figure_db(inoise),
     })
 

@@ -72,6 +72,8 @@ def band(network, start, stop):
     inside = (network.f >= start * (1 - FREQUENCY_TOLERANCE)) & (network.f <= stop * (1 + FREQUENCY_TOLERANCE))
     if not np.any(network.f <= start * (1 + FREQUENCY_TOLERANCE)) or not np.any(network.f >= stop * (1 - FREQUENCY_TOLERANCE)):
         raise MeasureError(f"the sweep does not span {start / 1e9:.6g} to {stop / 1e9:.6g} GHz")
+    if not np.any(inside):
+        raise MeasureError(f"the sweep has no point from {start / 1e9:.6g} to {stop / 1e9:.6g} GHz")
     return network[inside]
 
 
@@ -104,8 +106,16 @@ def edwards_sinsky_mu(s):
         return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
-def lowest_mu(network):
+def lowest_mu_at(network):
+    # Ties go to the lowest frequency.
+    if len(network.f) == 0:
+        raise MeasureError("mu has no frequency point to be taken at")
     mu = edwards_sinsky_mu(network.s)
     if not np.all(np.isfinite(mu)):
         raise MeasureError("mu is undefined where S22 equals delta times the conjugate of S11 and S12 S21 is zero")
-    return float(np.min(mu))
+    index = int(np.argmin(mu))
+    return float(mu[index]), float(network.f[index])
+
+
+def lowest_mu(network):
+    return lowest_mu_at(network)[0]

@@ -11,7 +11,7 @@ import skrf
 
 from measure import MeasureError
 from measure.noise import BOLTZMANN
-from measure.sparams import at_frequency, lowest_k, lowest_mu, magnitude_db, read_touchstone
+from measure.sparams import at_frequency, band, lowest_k, lowest_mu, lowest_mu_at, magnitude_db, read_touchstone
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -122,6 +122,41 @@ def test_lowest_stability_takes_the_worst_frequency(order):
     assert lowest_mu(network) == pytest.approx(0.19 / 0.551, rel=1e-9)
 
 
+# LOWEST MU AND WHERE
+STABLE, UNSTABLE, LEAST = KNOWN[2][0], KNOWN[1][0], KNOWN[3][0]  # mu of 1.579, 0.3448 and 0.25
+
+
+def test_lowest_mu_gives_its_frequency():
+    network = several_points([STABLE, STABLE, UNSTABLE, STABLE])
+    assert lowest_mu_at(network) == (pytest.approx(0.19 / 0.551, rel=1e-9), pytest.approx(3e9))
+
+
+@pytest.mark.parametrize("where", [0, 4])
+def test_lowest_mu_at_either_end_of_the_band(where):
+    matrices = [STABLE] * 5
+    matrices[where] = UNSTABLE
+    assert lowest_mu_at(several_points(matrices)) == (pytest.approx(0.19 / 0.551, rel=1e-9),
+                                                      pytest.approx((where + 1) * 1e9))
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (UNSTABLE, LEAST, (0.25, 4e9)),
+    (LEAST, UNSTABLE, (0.25, 2e9)),
+])
+def test_lowest_mu_takes_the_lower_of_two_dips(first, second, expected):
+    network = several_points([STABLE, first, STABLE, second, STABLE])
+    assert lowest_mu_at(network) == (pytest.approx(expected[0], rel=1e-9), pytest.approx(expected[1]))
+
+
+def test_empty_band_fails():
+    network = several_points([STABLE, UNSTABLE, STABLE])
+    with pytest.raises(MeasureError, match="no point from 1.2 to 1.8 GHz"):
+        band(network, 1.2e9, 1.8e9)
+    with pytest.raises(MeasureError, match="no frequency point"):
+        lowest_mu_at(network[np.zeros(3, dtype=bool)])
+    assert lowest_mu_at(band(network, 1.5e9, 3e9)) == (pytest.approx(0.19 / 0.551, rel=1e-9), pytest.approx(2e9))
+
+
 def test_undefined_stability_fails():
     network = one_point(np.zeros((2, 2)))
     with pytest.raises(MeasureError, match="undefined"):
@@ -171,6 +206,41 @@ def test_rf_post_prints_known_figures(vccs):
     assert found["k_min"] == pytest.approx(lowest_k(one_point(s)), rel=1e-4)
     assert found["mu_min"] == pytest.approx(lowest_mu(one_point(s)), rel=1e-4)
     assert found["nf_db"] == pytest.approx(expected_nf_db(), abs=1e-3)
+    assert found["mu_band"] == pytest.approx(lowest_mu(one_point(s)), rel=1e-4)
+    assert 1 <= found["mu_band_ghz"] <= 20
+
+
+SWEEP = np.linspace(0.1e9, 20e9, 200)
+
+
+def write_sweep(path, dips):
+    # STABLE everywhere but at the dips, given as {GHz: matrix}
+    lines = ["! made by tests/test_sparams.py", "# Hz S RI R 50"]
+    for frequency in SWEEP:
+        s = np.array(dips.get(round(frequency / 1e8) / 10, STABLE), dtype=complex)
+        values = [s[0, 0], s[1, 0], s[0, 1], s[1, 1]]
+        lines.append(f"{frequency:.6e} " + " ".join(f"{value.real:.6e} {value.imag:.6e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("dips, expected", [
+    ({7.3: UNSTABLE}, (0.19 / 0.551, 7.3)),
+    ({0.9: LEAST, 1.0: UNSTABLE}, (0.19 / 0.551, 1.0)),
+    ({0.9: LEAST, 20.0: UNSTABLE}, (0.19 / 0.551, 20.0)),
+    ({3.0: UNSTABLE, 15.0: LEAST}, (0.25, 15.0)),
+    ({3.0: LEAST, 15.0: UNSTABLE}, (0.25, 3.0)),
+])
+def test_rf_post_gives_lowest_mu_from_1_to_20_ghz(vccs, tmp_path, dips, expected):
+    shutil.copy(vccs / "noise.txt", tmp_path / "noise.txt")
+    write_sweep(tmp_path / "rf.s2p", dips)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["mu_band"] == pytest.approx(expected[0], rel=1e-5)
+    assert found["mu_band_ghz"] == pytest.approx(expected[1], rel=1e-6)
+    # the 0.1 to 10 GHz row sees the dip below 1 GHz that mu_band leaves out
+    if 0.9 in dips:
+        assert found["mu_min"] == pytest.approx(0.25, rel=1e-5)
 
 
 @pytest.mark.parametrize("spoil", [
