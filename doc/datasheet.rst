@@ -134,7 +134,9 @@ figures.
 The specification's stability row takes Rollett K from 0.1 to 10 GHz, and our row stability_mu takes
 mu over the same band. The rf testbench sweeps on to 20 GHz, and our row stability_wide holds the
 lower of K and mu above 1 over the whole sweep. In these runs mu is lowest at 0.1 GHz, the bottom of
-the sweep, in every mode and at every corner.
+the sweep, in every mode and at every corner. There both ports are almost pure reflections and mu is
+close to 1 whatever the margin, so our row mu_band also takes the lowest mu from 1 to 20 GHz, which
+the table gives with its frequency.
 
 Over fixed mismatch seeds at tt, the run gives:
 
@@ -272,6 +274,14 @@ and ff_hot (1.2056 mW).
 
 In low gain the attenuator's loss comes ahead of the amplifier, so the noise figure rises by about
 that loss.
+
+The figure below gives mu less 1 on a log scale in each mode, so that a margin of 1e-4 and one of 0.1
+are told apart. Our rows mu_band, lowpower_mu_band and lowgain_mu_band hold the lowest mu from 1 to
+20 GHz above 1, and the Modes table gives it with its frequency.
+
+.. datasheet mu_modes: begin
+
+.. datasheet mu_modes: end
 
 Compression
 ~~~~~~~~~~~

@@ -20,7 +20,7 @@ from measure.datasheet import at_point, corner_range, noise_figure_sweep, run_fi
 from measure.records import limit_text, meets, run_figures as printed_figures, spec_rows
 from measure.sequencer import COLUMNS as SEQUENCER_COLUMNS, MODES as MODE_OUTPUTS
 from measure.settling import crossings, window_mean
-from measure.sparams import edwards_sinsky_mu, read_touchstone
+from measure.sparams import band, edwards_sinsky_mu, lowest_mu_at, read_touchstone
 from measure.spice import read_wrdata
 from measure.wakeup import COLUMNS, FINAL_WINDOW, RUN_TIME, wakeup_figures
 from records import CROSSINGS
@@ -32,6 +32,8 @@ TYPICAL = "tt"
 FREQUENCY = 1.4e9  # Hz
 SWEEP = (0.1e9, 20e9)  # Hz, the rf testbench's .sp
 STABILITY_BAND = (0.1e9, 10e9)  # Hz, the rows on K and mu
+MU_BAND = (1e9, 20e9)  # Hz, the mu_band rows
+MU_FLOOR = 1e-5  # lowest mu less 1 that the log axis shows
 NOISE_SWEEP = (0.8e9, 2.0e9)  # Hz, the rf testbench's .noise
 WAKEUP_CORNER = "ss_cold"
 WAKEUP_WINDOW = (-0.5e-6, 5e-6)  # s from PD falling
@@ -70,6 +72,8 @@ CHARACTERISTICS = [
     Quantity("rf", "k_min", "Lowest Rollett K", "0.1 to 10 GHz", "", ".3f"),
     Quantity("rf", "mu_min", "Lowest mu", "0.1 to 10 GHz", "", ".4f"),
     Quantity("rf", "stability_wide", "Lowest of K and mu", "0.1 to 20 GHz", "", ".4f"),
+    Quantity("rf", "mu_band", "Lowest mu", "1 to 20 GHz", "", ".4f"),
+    Quantity("rf", "mu_band_ghz", "Frequency of lowest mu", "1 to 20 GHz", "GHz", ".1f"),
     Quantity("main", "gain_db", "Gain in transient", "-40 dBm at 1.4 GHz, after waking with the sequencer",
              "dB", ".2f"),
     Quantity("wakeup", "p_active_mw", "Active power", "awake, 4 MHz clock", "mW", ".4f"),
@@ -102,21 +106,23 @@ def mode_quantities(rf, power):
         Quantity(rf, "s22_db", "S22", "1.4 GHz", "dB", ".2f"),
         Quantity(rf, "nf_db", "Noise figure", "1.4 GHz, 290 K source, from .noise", "dB", ".2f"),
         Quantity(rf, "stability_wide", "Lowest of K and mu", "0.1 to 20 GHz", "", ".4f"),
+        Quantity(rf, "mu_band", "Lowest mu", "1 to 20 GHz", "", ".4f"),
+        Quantity(rf, "mu_band_ghz", "Frequency of lowest mu", "1 to 20 GHz", "GHz", ".1f"),
         power,
     ]
 
 
-MODES = {
-    "high gain": mode_quantities("rf", Quantity("wakeup", "p_active_mw", "Active power", "awake, 4 MHz clock", "mW",
-                                                ".4f")),
-    "low power": mode_quantities("rf_lowpower", Quantity("wakeup_lowpower", "p_active_mw", "Active power",
-                                                         "awake, 4 MHz clock", "mW", ".4f")),
-    "low gain": mode_quantities("rf_lowgain", Quantity("modes", "p_low_gain_rise_mw", "Active power",
-                                                       "awake after LOW_GAIN rises, 4 MHz clock", "mW", ".4f")),
-    "low gain, low power": mode_quantities("rf_both", Quantity(
-        "rf_both", "power_mw", "Active power", "operating point of the analog macro, without the sequencer", "mW",
-        ".4f")),
+MODE_BENCHES = {"high gain": "rf", "low power": "rf_lowpower", "low gain": "rf_lowgain",
+                "low gain, low power": "rf_both"}
+MODE_POWER = {
+    "high gain": Quantity("wakeup", "p_active_mw", "Active power", "awake, 4 MHz clock", "mW", ".4f"),
+    "low power": Quantity("wakeup_lowpower", "p_active_mw", "Active power", "awake, 4 MHz clock", "mW", ".4f"),
+    "low gain": Quantity("modes", "p_low_gain_rise_mw", "Active power", "awake after LOW_GAIN rises, 4 MHz clock",
+                         "mW", ".4f"),
+    "low gain, low power": Quantity("rf_both", "power_mw", "Active power",
+                                    "operating point of the analog macro, without the sequencer", "mW", ".4f"),
 }
+MODES = {mode: mode_quantities(bench, MODE_POWER[mode]) for mode, bench in MODE_BENCHES.items()}
 COMPRESSION = [
     Quantity("compression", "highgain_gain_db", "Tone gain in high gain", "-30 dBm", "dB", ".2f"),
     Quantity("compression", "highgain_compression_db", "Compression in high gain",
@@ -525,8 +531,8 @@ def area_block(sheet):
 
 
 # PLOTS
-def new_figure(rows=1, columns=1, **options):
-    figure = Figure(figsize=SIZE, dpi=DPI)
+def new_figure(rows=1, columns=1, size=SIZE, **options):
+    figure = Figure(figsize=size, dpi=DPI)
     FigureCanvasAgg(figure)
     axes = figure.subplots(rows, columns, squeeze=False, **options)
     return figure, axes
@@ -550,9 +556,9 @@ def span(band):
     return f"{band[0] / 1e9:g} to {band[1] / 1e9:g} GHz"
 
 
-def networks(sheet):
-    run = sheet.run("rf")
-    return {corner: read_touchstone(run.corner("rf", corner) / "rf.s2p", *SWEEP) for corner in sheet.corners}
+def networks(sheet, bench="rf"):
+    run = sheet.run(bench)
+    return {corner: read_touchstone(run.corner(bench, corner) / "rf.s2p", *SWEEP) for corner in sheet.corners}
 
 
 def plot_sparameters(sheet):
@@ -616,6 +622,61 @@ def plot_stability(sheet):
                     f"unconditionally stable where mu is above 1.")
 
 
+def plot_mu_modes(sheet):
+    figures = [f"{bench}.mu_band" for bench in MODE_BENCHES.values()]
+    rows = [row["name"] for row in sheet.rows if row["figure"] in figures]
+    if not rows:
+        raise MeasureError("the configuration has no row on the lowest mu from 1 to 20 GHz")
+    figure, axes = new_figure(2, 2, size=(6, 5), sharey=True)
+    shown, sources, unstable, left_out = [], {}, [], []
+    for panel, (mode, bench) in zip(axes.flat, MODE_BENCHES.items()):
+        panel.set_title(f"{mode} ({bench})", fontsize=9)
+        if bench in RECORDED and bench not in sheet.runs:
+            panel.axis("off")
+            panel.text(0.5, 0.5, f"no run of {bench} given", ha="center", va="center", fontsize=8, transform=panel.transAxes)
+            left_out.append(f"The {mode} panel needs the recorded run that ``{RECORDED[bench]}`` makes, which was "
+                            f"not given, so it is left empty.")
+            continue
+
+        for (corner, network), colour in zip(networks(sheet, bench).items(), COLOURS):
+            margin = edwards_sinsky_mu(network.s) - 1
+            if not np.all(np.isfinite(margin)):
+                raise MeasureError(f"mu is undefined in the {bench} testbench at {corner}")
+            if np.any(margin <= 0):
+                unstable.append(f"{mode} at {corner}")
+            # Values under the floor would drop off a log axis, so they are drawn on it as crosses.
+            below = margin < MU_FLOOR
+            panel.plot(network.f / 1e9, np.maximum(margin, MU_FLOOR), color=colour, linewidth=1, label=corner)
+            panel.plot(network.f[below] / 1e9, np.full(np.count_nonzero(below), MU_FLOOR), "x", color=colour,
+                       markersize=3)
+            lowest, frequency = lowest_mu_at(band(network, *MU_BAND))
+            panel.plot(frequency / 1e9, max(lowest - 1, MU_FLOOR), "o", color=colour, markersize=3)
+
+        frequency_axis(panel)
+        panel.set_yscale("log")
+        panel.set_ylim(bottom=MU_FLOOR)
+        panel.axvspan(MU_BAND[0] / 1e9, MU_BAND[1] / 1e9, color="grey", alpha=0.12, linewidth=0)
+        style(panel, "frequency (GHz)", "mu - 1")
+        shown.append(mode)
+        sources.setdefault(sheet.source(bench), []).append(bench)
+    axes[0][0].legend(fontsize=6, frameon=False)
+    figure.tight_layout()
+
+    if len(sources) == 1:
+        source = next(iter(sources))
+    else:
+        source = series([f"{text} in {series(benches)}" for text, benches in sources.items()])
+    sentences = [f"The Edwards and Sinsky mu factor less 1 in {series(shown)} from {span(SWEEP)} at every corner, "
+                 f"from the {series([MODE_BENCHES[mode] for mode in shown])} testbenches ({source}). The shaded band, "
+                 f"{span(MU_BAND)}, is that of the rows {series(rows)}, and the dots mark each corner's lowest mu in "
+                 f"it. The macro is unconditionally stable where mu is above 1. A value of mu less 1 below "
+                 f"{np.format_float_scientific(MU_FLOOR, trim='-', exp_digits=1)}, which takes in mu at or below 1, "
+                 f"is drawn as a cross on the bottom edge."]
+    if unstable:
+        sentences.append(f"mu is at or below 1 in {series(unstable)}.")
+    return figure, " ".join(sentences + left_out)
+
+
 def plot_wakeup(sheet):
     folder = sheet.run("wakeup").corner("wakeup", WAKEUP_CORNER)
     table = read_wrdata(folder / "wakeup.txt", COLUMNS, scale="time", stop=RUN_TIME)
@@ -651,6 +712,7 @@ PLOTS = {
     "sparameters": (plot_sparameters, ["rf"]),
     "noise_figure": (plot_noise_figure, ["rf"]),
     "stability": (plot_stability, ["rf"]),
+    "mu_modes": (plot_mu_modes, list(MODE_BENCHES.values())),
     "wakeup": (plot_wakeup, ["wakeup"]),
 }
 

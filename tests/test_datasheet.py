@@ -20,6 +20,7 @@ from measure.wakeup import COLUMNS
 from tables import run_post, write_table
 from test_sequencer import BENCH_FALLS, BENCH_PINS, BENCH_STOP, BENCH_WAKE, DELAYS, PERIOD
 from test_sequencer import waveforms as sequencer_waveforms
+from test_sparams import LEAST, UNSTABLE, write_sweep
 from test_wakeup import waveforms
 
 ROOT = Path(__file__).parents[1]
@@ -274,7 +275,7 @@ def test_latency_without_the_end_of_a_wakeup_fails(tmp_path):
 
 # WHOLE SCRIPT ON A MADE-UP RUN
 RF = {"s21_db": 15, "s11_db": -12, "s22_db": -5, "s12_db": -40, "nf_db": 2.5, "k_min": 1.5, "mu_min": 1.1,
-      "stability_wide": 1.05, "power_mw": 0.75}
+      "stability_wide": 1.05, "mu_band": 1.2, "mu_band_ghz": 15.0, "power_mw": 0.75}
 WAKEUP = {"settle_us": 2.5, "current_settle_us": 2.5, "well_settle_us": 1.3, "t_ready_us": 3.75,
           "ready_margin_ns": 1300, "vwell_v": 0.38, "p_active_mw": 0.75}
 FIGURES = {
@@ -301,7 +302,7 @@ FIGURES = {
 MISMATCH = {"s21_mismatch": [17.1, 16.9, 17.4], "active_power_mismatch": [0.8, 0.7, 0.75],
             "well_bias_limit_mismatch": [0.381, 0.383, 0.382], "sequencer_steps_mismatch": [0.013, 0.017, 0.012]}
 MARKERS = ["characteristics", "timing", "model", "flow", "mismatch", "area", "sparameters", "noise_figure", "stability",
-           "wakeup", "modes", "compression", "mode_changes", "latency"]
+           "wakeup", "modes", "mu_modes", "compression", "mode_changes", "latency"]
 RECORDED = {"rf_both": RF | {"s21_db": -0.3, "nf_db": 16.8, "power_mw": 0.39}}
 
 
@@ -373,7 +374,7 @@ def test_script_writes_every_table_and_plot(made_up_run):
     result = generate(run, doc)
     assert result.returncode == 0, result.stderr
     text = doc.read_text()
-    for name in ["sparameters", "noise_figure", "stability", "wakeup"]:
+    for name in ["sparameters", "noise_figure", "stability", "mu_modes", "wakeup"]:
         assert 5e3 < (doc.parent / f"{name}.png").stat().st_size < 2e5
         assert f".. figure:: {name}.png" in text
     rows = {}
@@ -394,8 +395,16 @@ def test_script_writes_every_table_and_plot(made_up_run):
     assert "``make latency`` makes, which was not given" in " ".join(text.split())
     assert not [line for line in text.splitlines() if line.startswith("low gain, low power")]
     assert "1.0290 (ss_cold)  1.0500  1.0710 (ss_hot)" in rows["Lowest of K and mu"][0]
+    assert "1 to 20 GHz" in rows["Lowest mu"][1] and "1.1760 (ss_cold)  1.2000  1.2240 (ss_hot)" in rows["Lowest mu"][1]
+    assert rows["Frequency of lowest mu"][0].split()[8:15] == ["14.7", "(ss_cold)", "15.0", "15.3", "(ss_hot)", "GHz",
+                                                              "extracted"]
     modes = [line.split("  ")[0] for line in text.splitlines() if line.startswith(("high gain ", "low "))]
-    assert modes == ["high gain"] * 6 + ["low power"] * 6 + ["low gain"] * 6
+    assert modes == ["high gain"] * 8 + ["low power"] * 8 + ["low gain"] * 8
+    words = " ".join(text.split())
+    assert "the rows mu_band, lowpower_mu_band and lowgain_mu_band" in words
+    assert "in high gain, low power and low gain from 0.1 to 20 GHz" in words
+    assert "The low gain, low power panel needs the recorded run that ``make both`` makes" in words
+    assert "mu is at or below 1" not in words
     assert "Active power in low power is stated at tt only" not in text
     assert "1.81 (ss_cold)" in rows["Compression in high gain"][0]
     assert "1.89 (ss_hot)" in rows["Compression in high gain"][0]
@@ -412,9 +421,12 @@ def test_script_takes_in_the_recorded_runs(made_up_run, vccs, tmp_path):
     words = " ".join(text.split())
     both = [line for line in text.splitlines() if line.startswith("low gain, low power")]
     assert [line.split("  ")[1].strip() for line in both] == ["S21", "S11", "S22", "Noise figure",
-                                                               "Lowest of K and mu", "Active power"]
+                                                               "Lowest of K and mu", "Lowest mu",
+                                                               "Frequency of lowest mu", "Active power"]
     assert both[0].split()[10:15] == ["-0.31", "(ss_cold)", "-0.30", "-0.29", "(ss_hot)"]
-    assert "0.3822 (ss_cold)  0.3900  0.3978 (ss_hot)" in both[5]
+    assert "0.3822 (ss_cold)  0.3900  0.3978 (ss_hot)" in both[7]
+    assert "in high gain, low power, low gain and low gain, low power from 0.1 to 20 GHz" in words
+    assert "panel needs the recorded run" not in words
     assert f"rf_both in ``{tmp_path / 'both'}``" in words
     assert "at tt, ss_cold, ss_hot, ff_cold and ff_hot" in words
     latency = {line.split()[0]: line.split()[1:] for line in text.splitlines()
@@ -547,3 +559,66 @@ def test_script_fails_on_a_missing_crossing(made_up_run, tmp_path):
     (tmp_path / "crossings" / f"wakeup.{first}" / "sim.log").write_text(f"wakeup {first}: settle_us=2.5\n")
     result = generate(run, doc, "--crossings", str(tmp_path / "crossings"))
     assert result.returncode != 0 and f"wakeup printed no p_active_mw at {first}" in result.stderr
+
+
+# MU IN EVERY MODE
+EDGE = [[0, 0.99], [0.99, 0]]  # mu of 1 / 0.99 ** 2
+DIP = [[0, 0.95], [0.95, 0]]  # mu of 1 / 0.95 ** 2
+MU_ROWS = [{"name": "mu_band", "figure": "rf.mu_band", "min": 1},
+           {"name": "lowpower_mu_band", "figure": "rf_lowpower.mu_band", "min": 1},
+           {"name": "lowgain_mu_band", "figure": "rf_lowgain.mu_band", "min": 1}]
+
+
+def mu_sheet(run, rows=MU_ROWS, runs=None):
+    corners = {corner: {"name": corner} for corner in CORNERS}
+    sources = {bench: "iref schematic, core extracted" for bench in datasheet.MODE_BENCHES.values()}
+    return datasheet.Datasheet(datasheet.Run(run, "a made-up run"), runs or {}, corners, rows, sources, {}, "")
+
+
+def dots(figure):
+    # each panel's lowest-mu markers, one a corner, in the corners' order
+    return [[(line.get_xdata()[0], line.get_ydata()[0]) for line in panel.lines if line.get_marker() == "o"]
+            for panel in figure.axes]
+
+
+def test_mu_plot_marks_the_lowest_mu_from_1_to_20_ghz(made_up_run):
+    run, _ = made_up_run
+    write_sweep(run / "spec" / "rf" / "ss_hot" / "rf.s2p", {0.5: EDGE, 0.9: EDGE, 7.3: DIP})
+    write_sweep(run / "spec" / "rf_lowgain" / "ff_cold" / "rf.s2p", {0.9: EDGE, 20.0: DIP})
+    write_sweep(run / "spec" / "rf_lowpower" / "tt" / "rf.s2p", {1.0: EDGE, 12.0: DIP})
+    figure, caption = datasheet.plot_mu_modes(mu_sheet(run))
+    found = dots(figure)
+    assert found[0][2] == (pytest.approx(7.3), pytest.approx(1 / 0.95 ** 2 - 1, rel=1e-5))
+    assert found[2][3] == (pytest.approx(20.0), pytest.approx(1 / 0.95 ** 2 - 1, rel=1e-5))
+    assert found[1][0] == (pytest.approx(1.0), pytest.approx(1 / 0.99 ** 2 - 1, rel=1e-5))
+    assert [len(panel) for panel in found] == [5, 5, 5, 0]
+    assert "mu is at or below 1" not in caption
+    assert "from the rf, rf_lowpower and rf_lowgain testbenches (extracted core, schematic reference)" in caption
+
+
+@pytest.mark.parametrize("first, second", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
+def test_mu_plot_draws_mu_at_or_below_1_on_its_floor_and_names_it(made_up_run, first, second):
+    run, _ = made_up_run
+    write_sweep(run / "spec" / "rf_lowgain" / first / "rf.s2p", {15.0: UNSTABLE})
+    write_sweep(run / "spec" / "rf" / second / "rf.s2p", {3.0: LEAST})
+    figure, caption = datasheet.plot_mu_modes(mu_sheet(run))
+    assert f"mu is at or below 1 in high gain at {second} and low gain at {first}." in caption
+    panel = figure.axes[2]
+    crosses = [line for line in panel.lines if line.get_marker() == "x" and len(line.get_xdata())]
+    assert len(crosses) == 1 and list(crosses[0].get_xdata()) == pytest.approx([15.0])
+    assert list(crosses[0].get_ydata()) == [datasheet.MU_FLOOR]
+    assert min(min(line.get_ydata()) for line in panel.lines if len(line.get_ydata())) == datasheet.MU_FLOOR
+    assert panel.get_ylim()[0] == pytest.approx(datasheet.MU_FLOOR)
+
+
+def test_mu_plot_needs_a_row_and_every_sweep(made_up_run):
+    run, _ = made_up_run
+    with pytest.raises(MeasureError, match="no row on the lowest mu"):
+        datasheet.plot_mu_modes(mu_sheet(run, rows=[{"name": "stability_mu", "figure": "rf.mu_min", "min": 1}]))
+    path = run / "spec" / "rf_lowpower" / "ff_hot" / "rf.s2p"
+    path.write_text(path.read_text()[:2000])
+    with pytest.raises(MeasureError, match="cut short"):
+        datasheet.plot_mu_modes(mu_sheet(run))
+    path.unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        datasheet.plot_mu_modes(mu_sheet(run))
