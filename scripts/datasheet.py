@@ -633,7 +633,8 @@ def plot_mu_modes(sheet):
         panel.set_title(f"{mode} ({bench})", fontsize=9)
         if bench in RECORDED and bench not in sheet.runs:
             panel.axis("off")
-            panel.text(0.5, 0.5, f"no run of {bench} given", ha="center", va="center", fontsize=8, transform=panel.transAxes)
+            panel.text(0.5, 0.5, f"no run of {bench} given", ha="center", va="center", fontsize=8,
+                       transform=panel.transAxes)
             left_out.append(f"The {mode} panel needs the recorded run that ``{RECORDED[bench]}`` makes, which was "
                             f"not given, so it is left empty.")
             continue
@@ -673,7 +674,8 @@ def plot_mu_modes(sheet):
                  f"{np.format_float_scientific(MU_FLOOR, trim='-', exp_digits=1)}, which takes in mu at or below 1, "
                  f"is drawn as a cross on the bottom edge."]
     if unstable:
-        sentences.append(f"mu is at or below 1 in {series(unstable)}.")
+        sentences.append(f"The macro is not unconditionally stable in {series(unstable)}, where mu reaches 1 or "
+                         f"less.")
     return figure, " ".join(sentences + left_out)
 
 

@@ -404,7 +404,7 @@ def test_script_writes_every_table_and_plot(made_up_run):
     assert "the rows mu_band, lowpower_mu_band and lowgain_mu_band" in words
     assert "in high gain, low power and low gain from 0.1 to 20 GHz" in words
     assert "The low gain, low power panel needs the recorded run that ``make both`` makes" in words
-    assert "mu is at or below 1" not in words
+    assert "not unconditionally stable" not in words
     assert "Active power in low power is stated at tt only" not in text
     assert "1.81 (ss_cold)" in rows["Compression in high gain"][0]
     assert "1.89 (ss_hot)" in rows["Compression in high gain"][0]
@@ -592,7 +592,7 @@ def test_mu_plot_marks_the_lowest_mu_from_1_to_20_ghz(made_up_run):
     assert found[2][3] == (pytest.approx(20.0), pytest.approx(1 / 0.95 ** 2 - 1, rel=1e-5))
     assert found[1][0] == (pytest.approx(1.0), pytest.approx(1 / 0.99 ** 2 - 1, rel=1e-5))
     assert [len(panel) for panel in found] == [5, 5, 5, 0]
-    assert "mu is at or below 1" not in caption
+    assert "not unconditionally stable" not in caption
     assert "from the rf, rf_lowpower and rf_lowgain testbenches (extracted core, schematic reference)" in caption
 
 
@@ -602,13 +602,22 @@ def test_mu_plot_draws_mu_at_or_below_1_on_its_floor_and_names_it(made_up_run, f
     write_sweep(run / "spec" / "rf_lowgain" / first / "rf.s2p", {15.0: UNSTABLE})
     write_sweep(run / "spec" / "rf" / second / "rf.s2p", {3.0: LEAST})
     figure, caption = datasheet.plot_mu_modes(mu_sheet(run))
-    assert f"mu is at or below 1 in high gain at {second} and low gain at {first}." in caption
+    assert f"not unconditionally stable in high gain at {second} and low gain at {first}, where mu" in caption
     panel = figure.axes[2]
     crosses = [line for line in panel.lines if line.get_marker() == "x" and len(line.get_xdata())]
     assert len(crosses) == 1 and list(crosses[0].get_xdata()) == pytest.approx([15.0])
     assert list(crosses[0].get_ydata()) == [datasheet.MU_FLOOR]
     assert min(min(line.get_ydata()) for line in panel.lines if len(line.get_ydata())) == datasheet.MU_FLOOR
     assert panel.get_ylim()[0] == pytest.approx(datasheet.MU_FLOOR)
+
+
+def test_mu_plot_names_each_source_when_they_differ(made_up_run):
+    run, _ = made_up_run
+    sheet = mu_sheet(run)
+    sheet.sources["rf_lowgain"] = "iref schematic, core extracted, attenuator extracted"
+    _, caption = datasheet.plot_mu_modes(sheet)
+    assert ("(extracted core, schematic reference in rf and rf_lowpower and extracted core, extracted attenuator, "
+            "schematic reference in rf_lowgain)") in caption
 
 
 def test_mu_plot_needs_a_row_and_every_sweep(made_up_run):
