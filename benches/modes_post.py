@@ -3,7 +3,7 @@ from measure.modes import COLUMNS, mode_figures
 from measure.post import emit, run, run_folder
 from measure.spice import read_wrdata
 
-RUN_TIME = 24.5e-6  # s
+RUN_TIME = 23.5e-6  # s
 
 
 def main():

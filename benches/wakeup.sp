@@ -5,11 +5,11 @@ Xdut vdd 0 rfin rfout pd clk 0 0 ready cueban
 Vdd vdd 0 {vdd}
 
 * CLOCK AND PD
-* Rising clock edges at 0.125 us plus multiples of 250 ns. PD falls 1 ns after the edge at
-* 1.125 us, the latest phase, so the synchroniser waits the longest.
+* Rising clock edges at 0.125 us plus multiples of 250 ns. PD falls 1 ns after the first edge,
+* the latest phase, so the synchroniser waits the longest.
 Vclk clk_src 0 pulse(0 {vdd} 0.125u 1n 1n 124n 250n)
 Rclk clk_src clk 100
-Vpd pd_src 0 pwl(0 {vdd} 1.126u {vdd} 1.127u 0)
+Vpd pd_src 0 pwl(0 {vdd} 0.126u {vdd} 0.127u 0)
 Rpd pd_src pd 100
 
 * PORTS
@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ready) v(vdd) v(xdut.xchip.xanalog.vwell) v(xdut.xmount.xld.mid) v(xdut.d) vdd#branch
-tran 50n 15u
+tran 50n 6.6u
 let vwell = v(xdut.xchip.xanalog.vwell)
 let isense = v(xdut.xmount.xld.mid) - v(xdut.d)
 let ivdd = -i(vdd)

@@ -16,7 +16,8 @@ Dswitch SWWELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=7
 
 * WHOLE MACRO
 .subckt cueban_macro VDD VSS RFIN LGA G S D RFOUT PD CLK LOW_GAIN LOW_POWER READY
-Xseq VDD VSS CLK PD LOW_GAIN LOW_POWER REF_EN BIAS_EN GAIN_SEL POWER_SEL READY cueban_sequencer
+Xfilter VDD VSS VDDL cueban_supply_filter
+Xseq VDDL VSS CLK PD LOW_GAIN LOW_POWER REF_EN BIAS_EN GAIN_SEL POWER_SEL READY cueban_sequencer
 Xanalog VDD VSS RFIN LGA G S D RFOUT REF_EN BIAS_EN GAIN_SEL POWER_SEL cueban_analog
 .ends cueban_macro
 
@@ -50,7 +51,7 @@ Xld VDD D cueban_coil l=21.5n
 * is carried here, between the gate coil and the G pad. The drawn gate's 8.8 ohm sits behind M1's
 * own gate capacitance alone, so it is scaled by the square of that capacitance's share of G's
 * total (doc/notes/gate_resistance.rst).
-Rgate GR G 1.3    ; 8.8 ohm times (137 fF / 359 fF) squared at tt
+Rgate GR G 1.15    ; 8.8 ohm times (137 fF / 379 fF) squared at tt, the G pad counted
 .ends cueban_mount
 
 * The analog macro in its package, with the sequencer's outputs as pins, for small-signal runs.

@@ -40,16 +40,17 @@ XMS1 VGP KICK KS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 XMSE KS REF_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58        ; matches XMS1
 
 * OUTPUT LEGS
-* IGB comes from two equal legs of 18 units. LOW_POWER opens XMGA0, so IGB and with it M1's current
-* halve while IBB and the well bias stay as they are.
-XMGA0 PGA0 POWER_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=180 nf=2 l=0.15 as=52.2 ad=26.1 ps=361.16 pd=180.58    ; low-power switch
-XMGA1 PGA1 VGP PGA0 VDD sky130_fd_pr__pfet_01v8 w=540 nf=2 l=0.15 as=156.6 ad=78.3 ps=1081.16 pd=540.58    ; 18 units, half of the 74 uA into the gate-bias replica at tt
-XMGA2 PGA2 VGP PGA1 VDD sky130_fd_pr__pfet_01v8 w=540 nf=2 l=0.15 as=156.6 ad=78.3 ps=1081.16 pd=540.58    ; rest of the stack
-XMGA3 IGB VGP PGA2 VDD sky130_fd_pr__pfet_01v8 w=540 nf=2 l=0.15 as=156.6 ad=78.3 ps=1081.16 pd=540.58    ; rest of the stack
-XMGB0 PGB0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=180 nf=2 l=0.15 as=52.2 ad=26.1 ps=361.16 pd=180.58    ; held on, matches XMGA0
-XMGB1 PGB1 VGP PGB0 VDD sky130_fd_pr__pfet_01v8 w=540 nf=2 l=0.15 as=156.6 ad=78.3 ps=1081.16 pd=540.58    ; second leg, as the first
-XMGB2 PGB2 VGP PGB1 VDD sky130_fd_pr__pfet_01v8 w=540 nf=2 l=0.15 as=156.6 ad=78.3 ps=1081.16 pd=540.58    ; rest of the stack
-XMGB3 IGB VGP PGB2 VDD sky130_fd_pr__pfet_01v8 w=540 nf=2 l=0.15 as=156.6 ad=78.3 ps=1081.16 pd=540.58    ; rest of the stack
+* IGB comes from legs of 20 and 16 units. LOW_POWER opens XMGA0 in the larger, so IGB and with it
+* M1's current fall to 4/9 while IBB and the well bias stay as they are. Equal legs left the
+* low-power mean plus three sigma over mismatch at 0.476 mW.
+XMGA0 PGA0 POWER_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=200 nf=2 l=0.15 as=58 ad=29 ps=401.16 pd=200.58    ; low-power switch
+XMGA1 PGA1 VGP PGA0 VDD sky130_fd_pr__pfet_01v8 w=600 nf=2 l=0.15 as=174 ad=87 ps=1201.16 pd=600.58    ; 20 units, 5/9 of the 74 uA into the gate-bias replica at tt
+XMGA2 PGA2 VGP PGA1 VDD sky130_fd_pr__pfet_01v8 w=600 nf=2 l=0.15 as=174 ad=87 ps=1201.16 pd=600.58    ; rest of the stack
+XMGA3 IGB VGP PGA2 VDD sky130_fd_pr__pfet_01v8 w=600 nf=2 l=0.15 as=174 ad=87 ps=1201.16 pd=600.58    ; rest of the stack
+XMGB0 PGB0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=160 nf=2 l=0.15 as=46.4 ad=23.2 ps=321.16 pd=160.58    ; held on, a third of its stack as XMGA0
+XMGB1 PGB1 VGP PGB0 VDD sky130_fd_pr__pfet_01v8 w=480 nf=2 l=0.15 as=139.2 ad=69.6 ps=961.16 pd=480.58    ; 16 units, the low-power current
+XMGB2 PGB2 VGP PGB1 VDD sky130_fd_pr__pfet_01v8 w=480 nf=2 l=0.15 as=139.2 ad=69.6 ps=961.16 pd=480.58    ; rest of the stack
+XMGB3 IGB VGP PGB2 VDD sky130_fd_pr__pfet_01v8 w=480 nf=2 l=0.15 as=139.2 ad=69.6 ps=961.16 pd=480.58    ; rest of the stack
 XMI0 PI0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58      ; held on
 XMI1 PI1 VGP PI0 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58      ; one unit, 2 uA into the body-bias replica
 XMI2 PI2 VGP PI1 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58      ; rest of the stack

@@ -10,11 +10,11 @@ from tables import run_post, write_table
 
 VDD = 1.1
 EDGE = 1e-9
-FIRST_FALL = 1e-6
-PD_RISE = 2e-6
-SECOND_FALL = 3e-6 + EDGE / 2  # 50% point of the PD edge
-RUN_TIME = 17e-6  # s, the bench's run
-CURRENT_TAU = 0.6e-6
+FIRST_FALL = 0.126e-6
+PD_RISE = 1.126e-6
+SECOND_FALL = 2.126e-6 + EDGE / 2  # 50% point of the PD edge
+RUN_TIME = 8.6e-6  # s, the bench's run
+CURRENT_TAU = 0.5e-6
 CURRENT_FINAL = 0.065
 WELL_FINAL = 0.42
 WELL_TAU = 0.2e-6
@@ -75,18 +75,18 @@ def test_settling_and_ready_count_from_the_second_fall(tmp_path):
 
 
 def test_early_ready_gives_a_negative_margin(tmp_path):
-    found = measured(tmp_path, ready_after=2e-6)
-    assert found["ready_margin_ns"] == pytest.approx((2e-6 - CURRENT_TAU * math.log(50)) * 1e9, abs=2)
+    found = measured(tmp_path, ready_after=1.5e-6)
+    assert found["ready_margin_ns"] == pytest.approx((1.5e-6 - CURRENT_TAU * math.log(50)) * 1e9, abs=2)
 
 
-@pytest.mark.parametrize("start, level", [(1.5e-6, 0.3), (2.5e-6, 0.7), (2.9e-6, 1.1)])
+@pytest.mark.parametrize("start, level", [(0.6e-6, 0.3), (1.6e-6, 0.7), (2.0e-6, 1.1)])
 def test_ready_pulse_before_the_second_fall_is_read(tmp_path, start, level):
     found = measured(tmp_path, ready_pulse=(start, 20e-9, level))
     assert found["ready_max_v"] == pytest.approx(level, abs=1e-9)
 
 
 def test_ready_pulse_before_the_first_fall_is_not_read(tmp_path):
-    found = measured(tmp_path, ready_pulse=(0.5e-6, 20e-9, 0.8))
+    found = measured(tmp_path, ready_pulse=(0.05e-6, 20e-9, 0.8))
     assert found["ready_max_v"] == pytest.approx(0, abs=1e-12)
 
 
@@ -94,7 +94,7 @@ def test_ready_pulse_before_the_first_fall_is_not_read(tmp_path):
 @pytest.mark.parametrize("spoil, words", [
     (lambda table: table.update({"v(pd)": np.full_like(table["time"], VDD)}), "falls 0 times"),
     (lambda table: table.update({"v(pd)": VDD - step(table["time"], FIRST_FALL, 0, VDD)}), "falls 1 times and rises 0 times"),
-    (lambda table: table.update({"v(pd)": table["v(pd)"] + step(table["time"], 8e-6, 0, VDD)}), "rises 2 times"),
+    (lambda table: table.update({"v(pd)": table["v(pd)"] + step(table["time"], 7e-6, 0, VDD)}), "rises 2 times"),
     (lambda table: table.update({"v(pd)": VDD - table["v(pd)"]}), "falls 1 times and rises 2 times"),
     (lambda table: table.update({"v(ready)": np.zeros_like(table["time"])}), "READY never rises"),
     (lambda table: table.update({"isense": np.full_like(table["time"], CURRENT_FINAL)}), "nothing woke"),
@@ -117,7 +117,7 @@ def test_interrupt_post_prints_known_figures(tmp_path):
 
 
 def test_interrupt_post_fails_on_a_run_stopped_short(tmp_path):
-    write(tmp_path, waveforms(stop=12e-6))
+    write(tmp_path, waveforms(stop=6e-6))
     result = post(tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "did not finish" in result.stderr

@@ -10,7 +10,7 @@ from tables import run_post, write_table
 
 VDD = 1.1
 EDGE = 1e-9
-RUN_TIME = 24.5e-6  # s, the bench's run
+RUN_TIME = 23.5e-6  # s, the bench's run
 PERIOD = 250e-9
 FIRST_EDGE = 125e-9
 FULL = 0.06  # V across the load coil's loss at full power
@@ -20,9 +20,9 @@ KICK = 0.004  # V, well kick at the low-power load
 SUPPLY = 0.6e-3  # A
 
 # (pin, time of change, level after); the load comes two edges after the first edge that sees it
-CHANGES = [("low_power", 6.115e-6, 1), ("low_power", 10.115e-6, 0), ("low_gain", 14.115e-6, 1)]
-PD_EDGES = [(1.126e-6, 0), (18e-6, 1), (19.126e-6, 0)]
-SECOND_POWER = 18.5e-6
+CHANGES = [("low_power", 5.115e-6, 1), ("low_power", 9.115e-6, 0), ("low_gain", 13.115e-6, 1)]
+PD_EDGES = [(0.126e-6, 0), (17e-6, 1), (18.126e-6, 0)]
+SECOND_POWER = 17.5e-6
 
 
 def step(time, start, low, high):

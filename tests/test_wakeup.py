@@ -11,8 +11,8 @@ from tables import run_post, write_table
 
 VDD = 1.1
 EDGE = 1e-9
-PD_FALL = 1e-6 + EDGE / 2  # 50% point of the PD edge
-CURRENT_TAU = 0.6e-6
+PD_FALL = 0.126e-6 + EDGE / 2  # 50% point of the PD edge
+CURRENT_TAU = 0.5e-6
 CURRENT_FINAL = 0.065
 WELL_FINAL = 0.42
 SUPPLY_CURRENT = 0.6e-3
@@ -29,8 +29,8 @@ def waveforms(ready_after=3.6e-6, well_delay=0.5e-6, well_tau=0.2e-6, glitch_at=
     since_well = np.clip(time - PD_FALL - well_delay, 0, None)
 
     # PD rises once before it falls, and READY falls at reset before it rises, so a wrong edge shows.
-    pd = step(time, 0.2e-6, 0, VDD) - step(time, 1e-6, 0, VDD)
-    ready = VDD - step(time, 0.3e-6, 0, VDD) + step(time, PD_FALL - EDGE / 2 + ready_after, 0, VDD)
+    pd = step(time, 0.02e-6, 0, VDD) - step(time, 0.126e-6, 0, VDD)
+    ready = VDD - step(time, 0.05e-6, 0, VDD) + step(time, PD_FALL - EDGE / 2 + ready_after, 0, VDD)
     isense = CURRENT_FINAL * (1 - np.exp(-since / CURRENT_TAU))
     if glitch_at is not None:
         isense *= 1 - 0.1 * (step(time, glitch_at, 0, 1) - step(time, glitch_at + 0.2e-6, 0, 1))
@@ -95,27 +95,27 @@ def test_known_wakeup(tmp_path):
 
 
 def test_slow_well_sets_the_settling(tmp_path):
-    found = measured(tmp_path, well_tau=1e-6)
-    assert found["settle_us"] == pytest.approx(0.5 + math.log(42), abs=2e-3)
+    found = measured(tmp_path, well_delay=1e-6, well_tau=0.4e-6)
+    assert found["settle_us"] == pytest.approx(1 + 0.4 * math.log(42), abs=2e-3)
 
 
 def test_late_glitch_sets_the_settling(tmp_path):
-    found = measured(tmp_path, glitch_at=5e-6)
+    found = measured(tmp_path, glitch_at=4e-6)
     # the glitch's trailing edge returns within 2% at 0.809 of its 1 ns fall
-    expected = 5e-6 + 0.2e-6 + 0.809e-9 - PD_FALL
+    expected = 4e-6 + 0.2e-6 + 0.809e-9 - PD_FALL
     assert found["settle_us"] == pytest.approx(expected * 1e6, abs=2e-3)
 
 
 def test_early_ready_gives_a_negative_margin(tmp_path):
-    found = measured(tmp_path, ready_after=2e-6)
-    assert found["ready_margin_ns"] == pytest.approx((2e-6 - CURRENT_TAU * math.log(50)) * 1e9, abs=2)
+    found = measured(tmp_path, ready_after=1.5e-6)
+    assert found["ready_margin_ns"] == pytest.approx((1.5e-6 - CURRENT_TAU * math.log(50)) * 1e9, abs=2)
     assert found["ready_margin_ns"] < -300
 
 
 @pytest.mark.parametrize("spoil, words", [
     (lambda table: table.update({"v(ready)": np.zeros_like(table["time"])}), "READY never rises"),
     (lambda table: table.update({"v(pd)": np.full_like(table["time"], VDD)}), "PD never falls"),
-    (lambda table: table.update({"v(pd)": table["v(pd)"] + step(table["time"], 8e-6, 0, VDD)}), "PD rises again"),
+    (lambda table: table.update({"v(pd)": table["v(pd)"] + step(table["time"], 5e-6, 0, VDD)}), "PD rises again"),
     (lambda table: table.update({"ivdd": -table["ivdd"]}), "positive"),
     (lambda table: table.update({"isense": np.full_like(table["time"], CURRENT_FINAL)}), "nothing woke"),
     (lambda table: table.update({"isense": np.zeros_like(table["time"])}), "zero"),
@@ -138,7 +138,7 @@ def test_wakeup_post_prints_known_figures(tmp_path):
 
 
 def test_wakeup_post_fails_on_a_run_stopped_short(tmp_path):
-    write(tmp_path, waveforms(stop=10e-6))
+    write(tmp_path, waveforms(stop=5e-6))
     result = post(tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "did not finish" in result.stderr

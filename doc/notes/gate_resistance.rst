@@ -147,3 +147,11 @@ scaling takes the 21.3 ohm of the upper bar alone to 3.1 ohm at G.
 To first order a series resistance R at G adds R / 50 ohm to the noise factor. At tt that is 0.062
 for the upper bar alone and 0.026 with both bars, which takes the rf bench's 2.523 and 2.525 dB
 to 2.67 and 2.59 dB. This is a hand estimate, not a bench run.
+
+With the package
+----------------
+
+The package puts a 100 fF pad on G, and Cex fell from 0.18 to 0.10 pF to absorb it
+(``doc/notes/package.rst``). Everything at G is then about 379 fF (359 fF less 80 fF of Cex plus
+the pad), a hand sum rather than a new model run, and the resistor becomes 8.8 ohm × (137 / 379)² =
+1.15 ohm.
