@@ -21,7 +21,7 @@ TWO_TONE_SETTLE = 40e-9  # s
 TWO_TONE_WINDOW = 1e-6  # s, one period of the 1 MHz spacing and whole periods of both tones
 STEPS_PER_PERIOD = 32
 TONE_STEPS_PER_PERIOD = 16  # the single tones' fit moved g3 by 1.3% and IIP3 by 0.05 dB from 32 (doc/notes/ci_time.rst)
-MACRO = "Xdut{n} vdd 0 rfin{n} rfout{n} vdd vdd 0 0 cueban_analog"
+MACRO = "Xdut{n} vdd 0 rfin{n} rfout{n} vdd vdd 0 0 cueban_analog_board"
 
 
 def amplitude(dbm):
@@ -58,14 +58,14 @@ def measure_chain(body, name, chain):
         body.append(f"X{name}{index} {name}{index} {end} 0 {device} l={length}")
 
 
-def operating_point(folder, header, netlist, core, attenuator):
+def operating_point(folder, header, netlist, core, attenuator, levels, coil_loss):
     inputs, cascodes = model.core_fingers(core)
-    path = "m.xdut.xcore.{}.msky130_fd_pr__nfet_01v8"
-    input_paths = [path.format(name.lower()) for name in inputs]
-    cascode_paths = [path.format(name.lower()) for name in cascodes]
+    path = "m.xdut.{}.{}.msky130_fd_pr__nfet_01v8"
+    input_paths = [path.format(levels["core"], name.lower()) for name in inputs]
+    cascode_paths = [path.format(levels["core"], name.lower()) for name in cascodes]
     vectors = [model.device_vector(device, parameter)
                for device in input_paths + cascode_paths for parameter in model.OP_PARAMETERS]
-    bypass = [model.device_vector(f"m.xdut.xatt.{name.lower()}.msky130_fd_pr__nfet_01v8", "gds")
+    bypass = [model.device_vector(path.format(levels["attenuator"], name.lower()), "gds")
               for name in model.bypass_fingers(attenuator)]
 
     # Each capacitor of the core is measured alone at the corner, as its units in parallel.
@@ -98,8 +98,8 @@ def operating_point(folder, header, netlist, core, attenuator):
         "rbias": 1 / abs(values["i(vrbias)"]),
         "rsh": 1 / abs(values["i(vrsh)"]),
         "bypass": 1 / sum(values[vector] for vector in bypass),
-        "output_devices": input_paths + cascode_paths + ["r.xdut.xld.r1"],
-        "output_prefixes": [f"r.xdut.xcore.{name.lower()}." for name in model.resistor_names(core, "D", "VDD")],
+        "output_devices": input_paths + cascode_paths + [f"r.xdut.{levels['load']}.{coil_loss.lower()}"],
+        "output_prefixes": [f"r.xdut.{levels['core']}.{name.lower()}." for name in model.resistor_names(core, "D", "VDD")],
     }
 
 
@@ -170,6 +170,16 @@ def model_sparameters(folder, values):
     return s, noise.read_input_noise(folder / "model_noise.txt", FREQUENCY)
 
 
+def model_transfer(folder, values):
+    # Control voltage across cin for 1 V of open-circuit source. The ground bond feeds the output back into
+    # the input, so it is read from the model's own linear run.
+    body = [model_card(values), "Nlna rfin rfout lna", "Vsource source 0 dc 0 ac 1",
+            "Rsource source rfin 50", "Rload rfout 0 50"]
+    control = [f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let transfer = mag(v(nlna#c))", "print transfer"]
+    log = simulate(folder, "model_transfer", "Cueban model, control voltage at 1.4 GHz", body, control)
+    return model.read_printed(log, ["transfer"])["transfer"]
+
+
 def model_two_tone(folder, values):
     low, high = FREQUENCY, FREQUENCY + TWO_TONE_SPACING
     body = [model_card(values)]
@@ -190,14 +200,20 @@ def main():
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     cells = model.read_subcircuits(Path(netlist).read_text())
-    analog = model.read_subcircuits((ROOT / "ip" / "cueban.sp").read_text())
+    board = model.read_subcircuits((ROOT / "ip" / "cueban.sp").read_text())
     core = model.subcircuit(cells, "cueban_core")
-    macro = model.subcircuit(analog, "cueban_analog")
+    coil = model.subcircuit(cells, "cueban_coil")
+    mount = model.subcircuit(board, "cueban_mount")
+    package = model.subcircuit(board, "cueban_package")
 
-    point = operating_point(folder, header, netlist, core, model.subcircuit(cells, "cueban_attenuator"))
+    point = operating_point(folder, header, netlist, core, model.subcircuit(cells, "cueban_attenuator"),
+                            model.levels(board), model.coil_loss(coil))
     values = model.model_parameters(point["input"], point["cascode"], model.wiring(core), point["capacitors"],
-                                    model.coils(macro, model.subcircuit(cells, "cueban_coil")), point["rbias"],
-                                    [point["bypass"], model.gate_resistance(macro)], point["rsh"])
+                                    model.coils(mount, coil), point["rbias"],
+                                    [point["bypass"], model.gate_resistance(mount)], point["rsh"],
+                                    model.package_pads(mount, package),
+                                    model.ground_bond(mount, package),
+                                    model.cascode_gate(core))
 
     contributions, inoise, onoise, transimpedance = noise_run(folder, header, netlist)
     drain = point["output_devices"] + [name for name in contributions
@@ -206,7 +222,7 @@ def main():
 
     outputs = tone_sweep(folder, header, netlist)
     values["g3"] = model.cubic_term([amplitude(level) for level in TONE_LEVELS], outputs, values["g1"],
-                                    model.input_transfer(values))
+                                    model_transfer(folder, values))
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.6g}\n" for name, value in values.items()))
 
     measured = transistor_sparameters(folder, header, netlist)

@@ -54,32 +54,64 @@ def subcircuit(cells, name):
     return cells[name]
 
 
-def same_net(a, b):
-    return a.lower() == b.lower()
+def instance(cell, kind):
+    # The one instance of a subcircuit type in a cell, as its name and its nets.
+    found = []
+    for words in cell["elements"]:
+        nodes = [word for word in words if "=" not in word]
+        if words[0].upper().startswith("X") and nodes[-1].lower() == kind.lower():
+            found.append((words[0], nodes[1:-1]))
+    if len(found) != 1:
+        raise MeasureError(f"found {len(found)} instances of {kind}, not one")
+    return found[0]
+
+
+def levels(cells):
+    # Instance paths below cueban_analog_board, in ngspice's lower case.
+    board = subcircuit(cells, "cueban_analog_board")
+    analog = subcircuit(cells, "cueban_analog")
+    chip, _ = instance(board, "cueban_analog")
+    mount, _ = instance(board, "cueban_mount")
+    core, _ = instance(analog, "cueban_core")
+    attenuator, _ = instance(analog, "cueban_attenuator")
+    load = coil_instances(subcircuit(cells, "cueban_mount"))["load"][0]
+    return {name: ".".join(path).lower() for name, path in
+            (("core", (chip, core)), ("attenuator", (chip, attenuator)), ("load", (mount, load)))}
+
+
+def fets(cell):
+    for words in cell["elements"]:
+        if words[0].upper().startswith("X") and len(words) >= 6 and "fet" in words[5]:
+            yield words
 
 
 def core_fingers(core):
-    # Extraction splits each transistor into its fingers, and names the inner nets in lower case.
+    # Extraction splits each transistor into its fingers, and names the inner nets in lower case. The
+    # cascode is found by its channel alone, because its gate is on VDD or on a net of its own.
     inputs, cascodes = [], []
-    for words in core["elements"]:
-        if not words[0].upper().startswith("X") or len(words) < 6 or "fet" not in words[5]:
-            continue
-        drain, gate, source = words[1:4]
-        channel = {drain.lower(), source.lower()}
-        if same_net(gate, "G") and channel == {"x", "s"}:
+    for words in fets(core):
+        drain, gate, source = (net.lower() for net in words[1:4])
+        channel = {drain, source}
+        if gate == "g" and channel == {"x", "s"}:
             inputs.append(words[0])
-        elif same_net(gate, "VDD") and channel == {"x", "d"}:
+        elif channel == {"x", "d"} and gate not in channel:
             cascodes.append(words[0])
     if not inputs or not cascodes:
         raise MeasureError(f"found {len(inputs)} input and {len(cascodes)} cascode fingers in cueban_core")
     return inputs, cascodes
 
 
+def cascode_gate(core):
+    _, cascodes = core_fingers(core)
+    gates = {words[2].lower() for words in fets(core) if words[0] in cascodes}
+    if len(gates) != 1:
+        raise MeasureError(f"the cascode's fingers have their gates on {', '.join(sorted(gates))}, not one net")
+    return gates.pop()
+
+
 def bypass_fingers(attenuator):
     # The fingers whose channel joins RFIN to RFA, the high-gain path through the attenuator.
-    fingers = [words[0] for words in attenuator["elements"]
-               if words[0].upper().startswith("X") and len(words) >= 6 and "fet" in words[5]
-               and {words[1].lower(), words[3].lower()} == {"rfin", "rfa"}]
+    fingers = [words[0] for words in fets(attenuator) if {words[1].lower(), words[3].lower()} == {"rfin", "rfa"}]
     if not fingers:
         raise MeasureError("found no bypass switch between RFIN and RFA in cueban_attenuator")
     return fingers
@@ -130,31 +162,110 @@ def resistor_segments(core, start, end):
     return chain
 
 
-def coils(analog, coil):
+COIL_ENDS = {"gate": ("lga", "gr"), "source": ("s", "vss"), "load": ("vdd", "d")}
+PINS = ("rfin", "lga", "g", "s", "d", "rfout")
+CHIP_GROUND = "vssc"
+BOARD_GROUND = "vss"
+
+
+def coil_instances(mount):
     found = {}
-    defaults = {key: spice_number(value) for key, value in coil["defaults"].items()}
-    for words in analog["elements"]:
+    for words in mount["elements"]:
         if len(words) >= 4 and words[3] == "cueban_coil":
-            values = dict(defaults)
-            values.update({key: spice_number(value) for key, value in parameters(words[4:]).items()})
-            found[frozenset(net.lower() for net in words[1:3])] = values
+            found[frozenset(net.lower() for net in words[1:3])] = words
     named = {}
-    for name, pair in (("gate", {"lga", "gr"}), ("source", {"s", "vss"}), ("load", {"vdd", "d"})):
-        if frozenset(pair) not in found:
-            raise MeasureError(f"cueban_analog has no coil between {' and '.join(sorted(pair))}")
-        values = found[frozenset(pair)]
+    for name, ends in COIL_ENDS.items():
+        if frozenset(ends) not in found:
+            raise MeasureError(f"cueban_mount has no coil between {' and '.join(sorted(ends))}")
+        named[name] = found[frozenset(ends)]
+    return named
+
+
+def coils(mount, coil):
+    defaults = {key: spice_number(value) for key, value in coil["defaults"].items()}
+    named = {}
+    for name, words in coil_instances(mount).items():
+        values = dict(defaults)
+        values.update({key: spice_number(value) for key, value in parameters(words[4:]).items()})
         named[name] = (values["l"], 2 * math.pi * values["f0"] * values["l"] / values["q"])
     return named
 
 
-def gate_resistance(analog):
+def coil_loss(coil):
+    # The coil's series resistor, which carries its noise.
+    found = [words[0] for words in coil["elements"] if words[0].upper().startswith("R")]
+    if len(found) != 1:
+        raise MeasureError(f"cueban_coil has {len(found)} resistors, not one")
+    return found[0]
+
+
+def gate_resistance(mount):
     # M1's poly gate, carried between the gate coil and G.
-    found = [spice_number(words[3]) for words in analog["elements"]
+    found = [spice_number(words[3]) for words in mount["elements"]
              if words[0].upper().startswith("R") and len(words) >= 4
              and {words[1].lower(), words[2].lower()} == {"gr", "g"}]
     if len(found) != 1:
-        raise MeasureError(f"cueban_analog has {len(found)} resistors between GR and G, not one")
+        raise MeasureError(f"cueban_mount has {len(found)} resistors between GR and G, not one")
     return found[0]
+
+
+def bond(package, start, end):
+    # The series inductance and resistance of a bond, the chain of L and R elements between two ports.
+    links = {}
+    for words in package["elements"]:
+        if words[0][0].upper() in "LR" and len(words) >= 4:
+            a, b = (net.lower() for net in words[1:3])
+            links.setdefault(a, []).append((b, words))
+            links.setdefault(b, []).append((a, words))
+    total = {"L": 0.0, "R": 0.0}
+    previous, net = None, start.lower()
+    while net != end.lower():
+        onward = [link for link in links.get(net, []) if link[1] is not previous]
+        if len(onward) != 1:
+            raise MeasureError(f"cueban_package's bond from {start} to {end} does not run as one chain at net {net}")
+        net, previous = onward[0]
+        total[previous[0][0].upper()] += spice_number(previous[3])
+    return total["L"], total["R"]
+
+
+def package_ports(mount, package):
+    # The mount's net on each of the package's ports.
+    _, nets = instance(mount, "cueban_package")
+    if len(nets) != len(package["ports"]):
+        raise MeasureError(f"cueban_package has {len(package['ports'])} ports and its instance {len(nets)} nets")
+    return {port.lower(): net.lower() for port, net in zip(package["ports"], nets)}
+
+
+def ground_bond(mount, package):
+    # The bond from the board's ground to the chip's.
+    inside = {net: port for port, net in package_ports(mount, package).items()}
+    missing = [net for net in (BOARD_GROUND, CHIP_GROUND) if net not in inside]
+    if missing:
+        raise MeasureError(f"cueban_package has no port on {missing[0]}")
+    return bond(package, inside[BOARD_GROUND], inside[CHIP_GROUND])
+
+
+def package_pads(mount, package):
+    # Each pin's pad capacitance to the chip's ground, named by the mount's nets.
+    outside = package_ports(mount, package)
+    pads = {}
+    for words in package["elements"]:
+        if not words[0].upper().startswith("C"):
+            continue
+        ends = [outside.get(net.lower()) for net in words[1:3]]
+        if None in ends:
+            raise MeasureError(f"cueban_package's {words[0]} sits on {words[1 + ends.index(None)]}, "
+                               "which is not one of its ports")
+        if ends.count(CHIP_GROUND) != 1:
+            raise MeasureError(f"cueban_package's {words[0]} joins {ends[0]} and {ends[1]}, not a pin and {CHIP_GROUND}")
+        pin = ends[1 - ends.index(CHIP_GROUND)]
+        if pin not in PINS:
+            raise MeasureError(f"cueban_package's {words[0]} sits on {pin}, where the model has no pad")
+        pads[pin] = pads.get(pin, 0.0) + spice_number(words[3])
+    missing = [pin for pin in PINS if pin not in pads]
+    if missing:
+        raise MeasureError(f"cueban_package has no pad at {', '.join(missing)}")
+    return pads
 
 
 # OPERATING POINT
@@ -189,56 +300,54 @@ def summed(values, paths):
 
 
 # MODEL PARAMETERS
-def model_parameters(input_device, cascode, caps, capacitors, coil, rbias, series, rsh):
+def model_parameters(input_device, cascode, caps, capacitors, coil, rbias, series, rsh, pads, bond, cascode_gate="vdd"):
     # series holds the resistances in the input loop that no block of the core sees: the bypass switch's
-    # channel and M1's gate. rsh is the core's resistor from D to VDD.
+    # channel and M1's gate. rsh is the core's resistor from D to VDD. pads and bond are the package's, and
+    # the cascode's gate net is an RF ground.
     def wire(a, *others):
-        return sum(caps.get(frozenset((a, b)), 0.0) for b in others)
+        return sum(caps.get(frozenset((a, b)), 0.0) for b in dict.fromkeys(others))
 
+    grounds = ("vss", "vdd", cascode_gate)
     omega = 2 * math.pi * FREQUENCY
     lg, rlg = coil["gate"]
     ls, rls = coil["source"]
     ld, rld = coil["load"]
 
-    # Gate: Ct lies between gate and source. The drain side sees about gm1 / (gm2 + gmb2) of the gate swing,
-    # and the source of an inductively degenerated stage sits near ground, so the rest adds to Ct.
+    # Gate: Ct lies between gate and source, and the drain side sees about gm1 / (gm2 + gmb2) of the gate
+    # swing, so M1's Miller part follows the control voltage too. What lies from G to the chip's ground
+    # sits ahead of the source coil.
     ct = input_device["cgs"] + capacitors["cex"] + wire("g", "s")
     miller = 1 + input_device["gm"] / (cascode["gm"] + cascode["gmb"])
-    cp = (input_device["cgb"] + (input_device["cgd"] + wire("g", "x")) * miller
-          + wire("g", "vwell", "vss", "vdd", "igb", "xr"))
-    cin = ct + cp
+    cin = ct + (input_device["cgd"] + wire("g", "x")) * miller
+    cpg = input_device["cgb"] + wire("g", "vwell", "igb", "xr", *grounds) + pads["g"]
 
     # Cascode: M1's current divides between M2's source, M1's own output and the capacitance at M1's drain.
     cx = (cascode["cgs"] + cascode["cbs"] + input_device["cbd"]
-          + wire("x", "s", "vss", "vdd", "vwell", "igb"))
+          + wire("x", "s", "vwell", "igb", *grounds))
     share = (cascode["gm"] + cascode["gmb"]) / abs(cascode["gm"] + cascode["gmb"] + input_device["gds"] + 1j * omega * cx)
 
     return {
-        "cpin": wire("rfin", "vss", "vdd", "s", "g") + wire("lga", "vss", "vdd", "s"),
+        "cpin": pads["rfin"] + wire("rfin", "s", "g", *grounds),
         "cdc": capacitors["cdc"] + wire("lga", "rfin"),
-        "rin": rlg + rls + sum(series) + input_device["gm"] * ls / cin,
-        "lin": lg + ls * ct / cin,
+        "cplga": pads["lga"] + wire("lga", "s", *grounds),
+        "rin": rlg + sum(series),
+        "lin": lg,
+        "cpg": cpg,
+        "rs": rls + input_device["gm"] * ls / cin,
+        "ls": ls,
         "cin": cin,
         "rbias": rbias,
         "g1": input_device["gm"] * share,
         "rd": (cascode["gm"] + cascode["gmb"] + cascode["gds"] + input_device["gds"]) / (input_device["gds"] * cascode["gds"]),
-        "cd": cascode["cgd"] + cascode["cbd"] + wire("d", "vss", "vdd", "x", "igb", "xr"),
+        "cd": cascode["cgd"] + cascode["cbd"] + wire("d", "x", "igb", "xr", *grounds) + pads["d"],
         "ld": ld,
         "rld": rld,
         "rsh": rsh,
         "cout": capacitors["cout"] + wire("d", "rfout"),
-        "cpout": wire("rfout", "vss", "vdd", "x"),
+        "cpout": pads["rfout"] + wire("rfout", "x", *grounds),
+        "lgnd": bond[0],
+        "rgnd": bond[1],
     }
-
-
-def input_transfer(values, frequency=FREQUENCY):
-    # Control voltage across cin for 1 V of open-circuit source, from the model's input network.
-    omega = 2 * math.pi * frequency
-    series = (1 / (1j * omega * values["cdc"]) + values["rin"] + 1j * omega * values["lin"]
-              + 1 / (1j * omega * values["cin"] + 1 / values["rbias"]))
-    shunt = 1 / (1 / series + 1j * omega * values["cpin"])
-    port = shunt / (SOURCE_RESISTANCE + shunt)
-    return abs(port / series / (1j * omega * values["cin"] + 1 / values["rbias"]))
 
 
 def cubic_term(amplitudes, outputs, g1, transfer):

@@ -14,8 +14,12 @@ def cells():
     return model.read_subcircuits((CASES / "model_core.sp").read_text())
 
 
-def analog():
-    return model.read_subcircuits((ROOT / "ip" / "cueban.sp").read_text())
+def board():
+    return model.read_subcircuits((CASES / "model_board.sp").read_text())
+
+
+def vcas_core():
+    return model.read_subcircuits((CASES / "model_core_vcas.sp").read_text())["cueban_core"]
 
 
 def uneven_time(stop, step, seed=5):
@@ -40,6 +44,27 @@ def test_core_fingers_leave_out_dummies_and_replica():
     inputs, cascodes = model.core_fingers(cells()["cueban_core"])
     assert inputs == ["X0", "X1"]
     assert cascodes == ["X2", "X3"]
+
+
+def test_core_fingers_with_the_cascode_gate_on_vcas():
+    core = vcas_core()
+    assert model.core_fingers(core) == (["X0", "X1"], ["X2", "X3"])
+    assert model.cascode_gate(core) == "vcas"
+    assert model.cascode_gate(cells()["cueban_core"]) == "vdd"
+
+
+def test_cascode_gates_on_two_nets():
+    core = vcas_core()
+    core["elements"][3] = ["X3", "x", "VDD", "D", "VSS", "sky130_fd_pr__nfet_01v8", "w=3", "l=0.15"]
+    with pytest.raises(MeasureError, match="not one net"):
+        model.cascode_gate(core)
+
+
+def test_mim_units_keep_the_cascode_gate_capacitor_apart():
+    units = model.mim_units(vcas_core())
+    assert units[frozenset(("g", "s"))] == [(7.0, 7.0)]
+    assert units[frozenset(("vcas", "s"))] == [(22.0, 22.0)]
+    assert model.resistor_chain(vcas_core(), "D", "VDD") == [("sky130_fd_pr__res_high_po_0p35", 1.5)]
 
 
 def test_core_fingers_missing_cascode():
@@ -73,22 +98,91 @@ def test_resistor_chain_broken():
         model.resistor_chain(core, "IGB", "G")
 
 
-def test_coils_from_the_macro():
-    coil = model.coils(analog()["cueban_analog"], cells()["cueban_coil"])
+def test_coils_from_the_mount():
+    coil = model.coils(board()["cueban_mount"], cells()["cueban_coil"])
     assert coil["gate"][0] == pytest.approx(40e-9)
     assert coil["gate"][1] == pytest.approx(2 * math.pi * 1.4e9 * 40e-9 / 15)
-    assert coil["load"][0] == pytest.approx(26.4e-9)
+    assert coil["source"][0] == pytest.approx(1.1e-9)
+    assert coil["load"][0] == pytest.approx(21.5e-9)
+    assert coil["load"][1] == pytest.approx(2 * math.pi * 1.4e9 * 21.5e-9 / 12)
 
 
-def test_gate_resistance_from_the_macro():
-    assert model.gate_resistance(analog()["cueban_analog"]) == pytest.approx(1.3)
+def test_coils_missing():
+    mount = board()["cueban_mount"]
+    mount["elements"] = [words for words in mount["elements"] if words[0] != "Xls"]
+    with pytest.raises(MeasureError, match="no coil between s and vss"):
+        model.coils(mount, cells()["cueban_coil"])
+
+
+def test_coil_loss():
+    assert model.coil_loss(cells()["cueban_coil"]) == "R1"
+
+
+def test_gate_resistance_from_the_mount():
+    assert model.gate_resistance(board()["cueban_mount"]) == pytest.approx(1.3)
 
 
 def test_gate_resistance_missing():
-    macro = analog()["cueban_analog"]
-    macro["elements"] = [words for words in macro["elements"] if not words[0].upper().startswith("R")]
+    mount = board()["cueban_mount"]
+    mount["elements"] = [words for words in mount["elements"] if not words[0].upper().startswith("R")]
     with pytest.raises(MeasureError, match="not one"):
-        model.gate_resistance(macro)
+        model.gate_resistance(mount)
+
+
+# PACKAGE
+def test_levels():
+    assert model.levels(board()) == {"core": "xchip.xcore", "attenuator": "xchip.xatt", "load": "xmount.xld"}
+
+
+def test_instance_not_one():
+    mount = board()["cueban_mount"]
+    assert model.instance(mount, "cueban_package")[0] == "Xpackage"
+    mount["elements"].append(list(mount["elements"][0]))
+    with pytest.raises(MeasureError, match="2 instances"):
+        model.instance(mount, "cueban_package")
+    with pytest.raises(MeasureError, match="0 instances"):
+        model.instance(mount, "cueban_analog")
+
+
+def test_package_pads_by_the_mount_nets():
+    # The package names its pins P1 to P6, so each pad is found through the instance's nets.
+    cells = board()
+    pads = model.package_pads(cells["cueban_mount"], cells["cueban_package"])
+    assert pads == pytest.approx({"rfin": 101e-15, "lga": 102e-15, "g": 103e-15, "s": 104e-15, "d": 115e-15,
+                                  "rfout": 106e-15})
+
+
+def test_package_pad_missing():
+    cells = board()
+    package = cells["cueban_package"]
+    package["elements"] = [words for words in package["elements"] if words[0] != "C2"]
+    with pytest.raises(MeasureError, match="no pad at lga"):
+        model.package_pads(cells["cueban_mount"], package)
+
+
+@pytest.mark.parametrize("pad, message", [(["C7", "VSS1", "CVSS", "5f"], "not one of its ports"),
+                                          (["C7", "CVDD", "CVSS", "5f"], "vddc, where the model has no pad"),
+                                          (["C7", "P1", "P2", "5f"], "not a pin and vssc")])
+def test_package_pad_on_an_unknown_net(pad, message):
+    cells = board()
+    cells["cueban_package"]["elements"].append(pad)
+    with pytest.raises(MeasureError, match=message):
+        model.package_pads(cells["cueban_mount"], cells["cueban_package"])
+
+
+def test_ground_bond_through_its_chain():
+    cells = board()
+    lgnd, rgnd = model.ground_bond(cells["cueban_mount"], cells["cueban_package"])
+    assert lgnd == pytest.approx(1.2e-9)
+    assert rgnd == pytest.approx(0.2)
+    assert model.bond(board()["cueban_package"], "BVDD", "CVDD") == pytest.approx((1e-9, 0.1))
+
+
+def test_ground_bond_broken():
+    package = board()["cueban_package"]
+    package["elements"] = [words for words in package["elements"] if words[0] != "Rvss_trace"]
+    with pytest.raises(MeasureError, match="one chain at net vss1"):
+        model.bond(package, "BVSS", "CVSS")
 
 
 def test_bypass_fingers_in_either_order():
@@ -143,15 +237,6 @@ def test_cubic_term_needs_rising_amplitudes():
         model.cubic_term([0.02, 0.01, 0.03], [1, 1, 1], 0.01, 1)
     with pytest.raises(MeasureError):
         model.cubic_term([0.01, 0.02, 0.03], [1, 0, 1], 0.01, 1)
-
-
-def test_input_transfer_at_series_resonance():
-    # With the coupling capacitor and shunt negligible, the control voltage is V / (2 * 50 * omega * cin) at
-    # resonance of lin with cin, for rin = 50 ohm.
-    omega = 2 * math.pi * model.FREQUENCY
-    cin = 0.3e-12
-    values = {"cdc": 1.0, "rin": 50.0, "lin": 1 / (omega ** 2 * cin), "cin": cin, "rbias": 1e15, "cpin": 0.0}
-    assert model.input_transfer(values) == pytest.approx(1 / (100 * omega * cin), rel=1e-6)
 
 
 # NOISE
@@ -217,13 +302,41 @@ def test_output_power():
 
 
 # MODEL PARAMETERS
+DEVICE = {"gm": 20e-3, "gds": 1e-4, "gmb": 2e-3, "cgs": 100e-15, "cgd": 20e-15, "cgb": 10e-15, "cbd": 30e-15,
+          "cbs": 30e-15}
+COIL = {"gate": (40e-9, 23.5), "source": (1.1e-9, 0.65), "load": (26e-9, 15.2)}
+CAPACITORS = {"cex": 180e-15, "cdc": 3e-12, "cout": 0.4e-12}
+NO_PADS = dict.fromkeys(model.PINS, 0.0)
+
+
+def parameters(caps=None, series=(), pads=NO_PADS, bond=(1e-9, 0.1), cascode_gate="vdd"):
+    return model.model_parameters(DEVICE, DEVICE, caps or {}, CAPACITORS, COIL, 65e3, list(series), 4e3, pads, bond,
+                                  cascode_gate)
+
+
 def test_model_parameters_add_the_series_resistances():
-    device = {"gm": 20e-3, "gds": 1e-4, "gmb": 2e-3, "cgs": 100e-15, "cgd": 20e-15, "cgb": 10e-15,
-              "cbd": 30e-15, "cbs": 30e-15}
-    coil = {"gate": (40e-9, 23.5), "source": (1.1e-9, 0.65), "load": (26e-9, 15.2)}
-    capacitors = {"cex": 180e-15, "cdc": 3e-12, "cout": 0.4e-12}
-    plain = model.model_parameters(device, device, {}, capacitors, coil, 65e3, [], 4e3)
-    loaded = model.model_parameters(device, device, {}, capacitors, coil, 65e3, [2.0, 1.3], 4e3)
+    plain, loaded = parameters(), parameters(series=[2.0, 1.3])
     assert loaded["rin"] - plain["rin"] == pytest.approx(3.3)
+    assert plain["rin"] == pytest.approx(23.5)
     assert loaded["rsh"] == 4e3
-    assert plain["cin"] == pytest.approx(100e-15 + 180e-15 + 10e-15 + 20e-15 * (1 + 20e-3 / 22e-3))
+    cin = 100e-15 + 180e-15 + 20e-15 * (1 + 20e-3 / 22e-3)
+    assert plain["cin"] == pytest.approx(cin)
+    assert plain["cpg"] == pytest.approx(10e-15)
+    assert plain["rs"] == pytest.approx(0.65 + 20e-3 * 1.1e-9 / cin)
+    assert (plain["lin"], plain["ls"]) == (40e-9, 1.1e-9)
+
+
+def test_model_parameters_place_each_pad():
+    pads = {"rfin": 101e-15, "lga": 102e-15, "g": 103e-15, "s": 104e-15, "d": 105e-15, "rfout": 106e-15}
+    plain, packaged = parameters(), parameters(pads=pads, bond=(1.2e-9, 0.2))
+    added = {name: packaged[name] - plain[name] for name in ("cpin", "cplga", "cpg", "cd", "cpout", "cin")}
+    assert added == pytest.approx({"cpin": 101e-15, "cplga": 102e-15, "cpg": 103e-15, "cd": 105e-15,
+                                   "cpout": 106e-15, "cin": 0.0}, abs=1e-20)
+    assert (packaged["lgnd"], packaged["rgnd"]) == (1.2e-9, 0.2)
+
+
+@pytest.mark.parametrize("cascode_gate, drain", [("vdd", 5e-15), ("vcas", 7e-15)])
+def test_model_parameters_take_the_cascode_gate_as_ground_once(cascode_gate, drain):
+    caps = {frozenset(("d", "vdd")): 5e-15, frozenset(("d", "vcas")): 2e-15}
+    plain = parameters()
+    assert parameters(caps, cascode_gate=cascode_gate)["cd"] - plain["cd"] == pytest.approx(drain)
