@@ -97,24 +97,31 @@ um of edge) is carried in `cueban_analog` as a pw2dn diode, as M1's is
 
 ## Model
 
-`model/cueban_lna.va` is a Verilog-A two-port of the high-gain mode that OpenVAF compiles in `make
-build`. Its input is the coupling capacitor, then a series resistance, inductance and capacitance,
-the gate capacitance across which the control voltage v lies. The series resistance holds the coil
-losses, the attenuator's bypass switch, Rg and gm Ls / Cin. A transconductance i = g1 v + g3 v^3
-drives the output network, the load coil with its loss, Rsh, the drain node's capacitance and the
-series Cout. White noise sources sit at the input and at the drain.
+`model/cueban_lna.va` is a Verilog-A two-port of the high-gain mode in its package that OpenVAF
+compiles in `make build`. Its input is the RFIN pad, the coupling capacitor, the LGA pad, and the
+gate coil in series with a resistance that holds the coil's loss, the attenuator's bypass switch and
+Rg. At G a shunt capacitance holds the G pad, M1's gate to bulk and the gate's wiring. The source
+coil follows in series with its loss and gm Ls / Cin, and then the gate-to-source capacitance with
+M1's Miller part, across which the control voltage v lies. A transconductance i = g1 v + g3 v^3
+drives the output network, the load coil with its loss, Rsh, the drain node's capacitance with the
+D pad, the series Cout and the RFOUT pad. Every pad and every capacitance of the chip returns to the
+chip's ground, which reaches the board's ground through the package's ground bond, because that
+bond couples the drain's swing back into the gate. The S pad and the supply bond are left out
+(`doc/notes/model_package.rst`). White noise sources sit at the input and at the drain.
 
 The model bench (`benches/model.py`) makes the parameters afresh at every corner from block runs of
-the transistors, with the extracted core, and never from S-parameters:
+the transistors, with the extracted core in its package (`cueban_analog_board`), and never from
+S-parameters:
 
 | Parameter | Block run |
 |---|---|
-| gm, gds and the gate capacitances of M1 and M2 | operating point of the macro, summed over the extracted fingers |
+| gm, gds and the gate capacitances of M1 and M2 | operating point of the packaged macro, summed over the extracted fingers |
 | Cex, Cdc and Cout | each capacitor's MIM units alone at the corner, with the extracted wiring beside them |
-| the coils, Rg, Rbig and Rsh | the macro's netlist, and the segments of Rbig and of Rsh alone at the corner |
-| the bypass switch's resistance | operating point of the macro, its fingers' output conductance summed |
-| input and output noise | .noise of the macro, split by where each device's noise enters |
-| g3 | single tones of -40 to -28 dBm on the macro, from the gain's fall or rise with amplitude |
+| the coils, Rg, Rbig and Rsh | the netlist of `cueban_mount`, and the segments of Rbig and of Rsh alone at the corner |
+| the pads and the ground bond | the netlist of `cueban_package` |
+| the bypass switch's resistance | operating point of the packaged macro, its fingers' output conductance summed |
+| input and output noise | .noise of the packaged macro, split by where each device's noise enters |
+| g3 | single tones of -40 to -28 dBm on the packaged macro, from the gain's fall or rise with amplitude, against the control voltage of the model's own linear run |
 
 The bench then runs the model and the transistors' .sp at 1.4 GHz and prints `s21_error_db` for
 model_agreement, the model's own `s21_db` for model_s21, and `iip3_dbm` from two tones of -40 and
