@@ -58,7 +58,7 @@ def measure_chain(body, name, chain):
         body.append(f"X{name}{index} {name}{index} {end} 0 {device} l={length}")
 
 
-def operating_point(folder, header, netlist, core, attenuator, levels, coil_loss):
+def operating_point(folder, header, netlist, core, attenuator, analog, levels, coil_loss):
     inputs, cascodes = model.core_fingers(core)
     path = "m.xdut.{}.{}.msky130_fd_pr__nfet_01v8"
     input_paths = [path.format(levels["core"], name.lower()) for name in inputs]
@@ -68,10 +68,18 @@ def operating_point(folder, header, netlist, core, attenuator, levels, coil_loss
     bypass = [model.device_vector(path.format(levels["attenuator"], name.lower()), "gds")
               for name in model.bypass_fingers(attenuator)]
 
+    # Junctions of M1, M2 and the rest of M1's well
+    devices = model.bulk_devices(core)
+    bulk = [model.device_vector(model.device_path(levels["core"], words), parameter)
+            for words in devices for parameter in model.BULK_PARAMETERS]
+    bulk = [vector for vector in bulk if vector not in vectors]
+    diodes = {model.device_vector(f"d.xdut.{levels['chip']}.{name.lower()}", "cd"): pair
+              for name, pair in model.well_diodes(analog, core)}
+
     # Each capacitor of the core is measured alone at the corner, as its units in parallel.
     body = transistors(header, netlist) + [MACRO.format(n=""), "Rsource rfin 0 50", "Rload rfout 0 50"]
     units = model.mim_units(core)
-    capacitors = {"cex": ("g", "s"), "cdc": ("lga", "rfin"), "cout": ("d", "rfout")}
+    capacitors, chains = model.core_parts(core)
     for name, pair in capacitors.items():
         found = units.get(frozenset(pair))
         if not found:
@@ -79,24 +87,26 @@ def operating_point(folder, header, netlist, core, attenuator, levels, coil_loss
         body.append(f"V{name} {name} 0 dc 0 ac 1")
         body += [f"X{name}{index} {name} 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}" for index, (w, l) in enumerate(found)]
 
-    measure_chain(body, "rbias", model.resistor_chain(core, "IGB", "G"))
-    output = model.resistor_chain(core, "D", "VDD")
-    measure_chain(body, "rsh", output)
+    for name, (start, end) in chains.items():
+        measure_chain(body, name, model.resistor_chain(core, start, end))
 
-    control = ["op", *[f"print {vector}" for vector in vectors + bypass], "print i(vrbias) i(vrsh)",
+    currents = [f"i(v{name})" for name in chains]
+    control = ["op", *[f"print {vector}" for vector in vectors + bypass + bulk + list(diodes)],
+               "print " + " ".join(currents),
                f"ac lin 1 {FREQUENCY} {FREQUENCY}",
                *[f"let c{name} = abs(imag(i(v{name}))) / {2 * math.pi * FREQUENCY}" for name in capacitors],
                "print " + " ".join(f"c{name}" for name in capacitors)]
     log = simulate(folder, "op", "Cueban operating point of the input device and cascode", body, control)
 
-    values = model.read_printed(log, vectors + bypass + ["i(vrbias)", "i(vrsh)"])
+    values = model.read_printed(log, vectors + bypass + bulk + list(diodes) + currents)
     capacitance = model.read_printed(log, [f"c{name}" for name in capacitors])
     return {
         "input": model.summed(values, input_paths),
         "cascode": model.summed(values, cascode_paths),
-        "capacitors": {name: value for name, value in zip(capacitors, capacitance.values())},
-        "rbias": 1 / abs(values["i(vrbias)"]),
-        "rsh": 1 / abs(values["i(vrsh)"]),
+        "capacitors": {name: capacitance[f"c{name}"] for name in capacitors},
+        "resistors": {name: 1 / abs(values[f"i(v{name})"]) for name in chains},
+        "junctions": model.merged(model.junctions(devices, values, levels["core"]),
+                                  {pair: values[vector] for vector, pair in diodes.items()}),
         "bypass": 1 / sum(values[vector] for vector in bypass),
         "output_devices": input_paths + cascode_paths + [f"r.xdut.{levels['load']}.{coil_loss.lower()}"],
         "output_prefixes": [f"r.xdut.{levels['core']}.{name.lower()}." for name in model.resistor_names(core, "D", "VDD")],
@@ -171,11 +181,11 @@ def model_sparameters(folder, values):
 
 
 def model_transfer(folder, values):
-    # Control voltage across cin for 1 V of open-circuit source. The ground bond feeds the output back into
-    # the input, so it is read from the model's own linear run.
+    # M1's gate-source voltage for 1 V of open-circuit source. The source coil and the ground bond feed the
+    # output back into the input, so it is read from the model's own linear run.
     body = [model_card(values), "Nlna rfin rfout lna", "Vsource source 0 dc 0 ac 1",
             "Rsource source rfin 50", "Rload rfout 0 50"]
-    control = [f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let transfer = mag(v(nlna#c))", "print transfer"]
+    control = [f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let transfer = mag(v(nlna#g) - v(nlna#s))", "print transfer"]
     log = simulate(folder, "model_transfer", "Cueban model, control voltage at 1.4 GHz", body, control)
     return model.read_printed(log, ["transfer"])["transfer"]
 
@@ -207,13 +217,13 @@ def main():
     package = model.subcircuit(board, "cueban_package")
 
     point = operating_point(folder, header, netlist, core, model.subcircuit(cells, "cueban_attenuator"),
-                            model.levels(board), model.coil_loss(coil))
-    values = model.model_parameters(point["input"], point["cascode"], model.wiring(core), point["capacitors"],
-                                    model.coils(mount, coil), point["rbias"],
-                                    [point["bypass"], model.gate_resistance(mount)], point["rsh"],
-                                    model.package_pads(mount, package),
-                                    model.ground_bond(mount, package),
-                                    model.cascode_gate(core))
+                            model.subcircuit(board, "cueban_analog"), model.levels(board), model.coil_loss(coil))
+    caps = model.merged(model.wiring(core), point["junctions"])
+    values = model.model_parameters(point["input"], point["cascode"], caps, point["capacitors"],
+                                    point["resistors"], model.coils(mount, coil),
+                                    [point["bypass"], model.gate_resistance(mount)],
+                                    model.package_pads(mount, package), model.ground_bond(mount, package),
+                                    model.cascode_gate(core), model.well_net(core))
 
     contributions, inoise, onoise, transimpedance = noise_run(folder, header, netlist)
     drain = point["output_devices"] + [name for name in contributions

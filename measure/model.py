@@ -10,6 +10,7 @@ from measure.tone import fit_tones
 FREQUENCY = 1.4e9  # Hz
 SOURCE_RESISTANCE = 50.0  # ohm
 OP_PARAMETERS = ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+BULK_PARAMETERS = ("capbd", "capbs", "cgb", "cgbo")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 SLOPE_RANGE = (2.7, 3.3)  # dB of third-order product for each dB of input
@@ -76,7 +77,7 @@ def levels(cells):
     attenuator, _ = instance(analog, "cueban_attenuator")
     load = coil_instances(subcircuit(cells, "cueban_mount"))["load"][0]
     return {name: ".".join(path).lower() for name, path in
-            (("core", (chip, core)), ("attenuator", (chip, attenuator)), ("load", (mount, load)))}
+            (("chip", (chip,)), ("core", (chip, core)), ("attenuator", (chip, attenuator)), ("load", (mount, load)))}
 
 
 def fets(cell):
@@ -107,6 +108,45 @@ def cascode_gate(core):
     if len(gates) != 1:
         raise MeasureError(f"the cascode's fingers have their gates on {', '.join(sorted(gates))}, not one net")
     return gates.pop()
+
+
+def well_net(core):
+    # M1's bulk, the isolated p-well that carries its forward body bias.
+    inputs, _ = core_fingers(core)
+    bulks = {words[4].lower() for words in fets(core) if words[0] in inputs}
+    if len(bulks) != 1:
+        raise MeasureError(f"the input fingers have their bulk on {', '.join(sorted(bulks))}, not one net")
+    return bulks.pop()
+
+
+def bulk_devices(core):
+    # M1, M2 and every other transistor with a terminal on M1's well: the dummies beside M1, the gate-bias
+    # replica and the well's own switch.
+    inputs, cascodes = core_fingers(core)
+    well = well_net(core)
+    return [words for words in fets(core)
+            if words[0] in inputs + cascodes or well in (net.lower() for net in words[1:5])]
+
+
+def well_diodes(analog, core):
+    # The junctions of M1's well that cueban_analog carries beside the core, as names and core nets.
+    _, nets = instance(analog, "cueban_core")
+    if len(nets) != len(core["ports"]):
+        raise MeasureError(f"cueban_core has {len(core['ports'])} ports and its instance {len(nets)} nets")
+    inside = {net.lower(): port.lower() for net, port in zip(nets, core["ports"])}
+    well = well_net(core)
+    found = []
+    for words in analog["elements"]:
+        if not words[0].upper().startswith("D") or len(words) < 4:
+            continue
+        ends = [inside.get(net.lower()) for net in words[1:3]]
+        if well not in ends:
+            continue
+        if None in ends:
+            raise MeasureError(f"cueban_analog's {words[0]} joins the well to {words[1 + ends.index(None)]}, "
+                               "which is no port of the core")
+        found.append((words[0], frozenset(ends)))
+    return found
 
 
 def bypass_fingers(attenuator):
@@ -289,62 +329,121 @@ def device_vector(path, parameter):
     return f"@{path}[{parameter}]"
 
 
+def device_path(level, words):
+    return f"m.xdut.{level}.{words[0].lower()}.m{words[5].lower()}"
+
+
+def junctions(devices, values, level):
+    # Each transistor's drain and source junctions and its gate-to-bulk capacitance, as capacitances
+    # between its own nets, so that each lands on the node of the model that its nets belong to.
+    caps = {}
+    for words in devices:
+        drain, gate, source, bulk = (net.lower() for net in words[1:5])
+        path = device_path(level, words)
+        parts = ((drain, values[device_vector(path, "capbd")]), (source, values[device_vector(path, "capbs")]),
+                 (gate, -values[device_vector(path, "cgb")] + values[device_vector(path, "cgbo")]))
+        for net, value in parts:
+            if net != bulk:
+                pair = frozenset((net, bulk))
+                caps[pair] = caps.get(pair, 0.0) + value
+    return caps
+
+
+def merged(*groups):
+    total = {}
+    for group in groups:
+        for pair, value in group.items():
+            total[pair] = total.get(pair, 0.0) + value
+    return total
+
+
 def summed(values, paths):
     # BSIM4 reports the intrinsic transcapacitances with the sign of -dQg/dV, and the overlaps apart.
     total = {parameter: sum(values[device_vector(path, parameter)] for path in paths) for parameter in OP_PARAMETERS}
     return {
         "gm": total["gm"], "gds": total["gds"], "gmb": total["gmbs"],
-        "cgs": -total["cgs"] + total["cgso"], "cgd": -total["cgd"] + total["cgdo"], "cgb": -total["cgb"] + total["cgbo"],
-        "cbd": total["capbd"], "cbs": total["capbs"],
+        "cgs": -total["cgs"] + total["cgso"], "cgd": -total["cgd"] + total["cgdo"],
     }
 
 
 # MODEL PARAMETERS
-def model_parameters(input_device, cascode, caps, capacitors, coil, rbias, series, rsh, pads, bond, cascode_gate="vdd"):
-    # series holds the resistances in the input loop that no block of the core sees: the bypass switch's
-    # channel and M1's gate. rsh is the core's resistor from D to VDD. pads and bond are the package's, and
-    # the cascode's gate net is an RF ground.
-    def wire(a, *others):
-        return sum(caps.get(frozenset((a, b)), 0.0) for b in dict.fromkeys(others))
+def core_parts(core):
+    # The MIM capacitors and resistor chains of the core that are measured alone, by the nets they join. A
+    # cascode gate on VDD has no feed resistor or capacitor of its own.
+    gate = cascode_gate(core)
+    capacitors = {"cex": ("g", "s"), "cdc": ("lga", "rfin"), "cout": ("d", "rfout")}
+    chains = {"rbias": ("igb", "g"), "rsh": ("d", "vdd")}
+    if gate != "vdd":
+        capacitors["ccas"] = (gate, "s")
+        chains["rcas"] = (gate, "vdd")
+    return capacitors, chains
 
-    grounds = ("vss", "vdd", cascode_gate)
-    omega = 2 * math.pi * FREQUENCY
+
+def model_parameters(input_device, cascode, caps, capacitors, resistors, coil, series, pads, bond, cascode_gate="vdd",
+                     well="vwell"):
+    # series holds the resistances in the input loop that no block of the core sees: the bypass switch's
+    # channel and M1's gate. caps holds the wiring and the transistors' junctions by the nets they join,
+    # capacitors and resistors the core's parts measured alone, pads and bond the package's. Every net of the
+    # core without a node of its own in the model counts as the chip's ground.
+    grounds = tuple(net for net in ("vss", "vdd", "igb", "xr") if net != cascode_gate)
+
+    def wire(a, *others):
+        return sum(caps.get(frozenset((a, b)), 0.0) for b in dict.fromkeys(others) if b != a)
+
+    well_rest = sum(value for pair, value in caps.items() if well in pair and len(pair) == 2
+                    and not pair & {"g", "s", "x"})
     lg, rlg = coil["gate"]
     ls, rls = coil["source"]
     ld, rld = coil["load"]
 
-    # Gate: Ct lies between gate and source, and the drain side sees about gm1 / (gm2 + gmb2) of the gate
-    # swing, so M1's Miller part follows the control voltage too. What lies from G to the chip's ground
-    # sits ahead of the source coil.
-    ct = input_device["cgs"] + capacitors["cex"] + wire("g", "s")
-    miller = 1 + input_device["gm"] / (cascode["gm"] + cascode["gmb"])
-    cin = ct + (input_device["cgd"] + wire("g", "x")) * miller
-    cpg = input_device["cgb"] + wire("g", "vwell", "igb", "xr", *grounds) + pads["g"]
-
-    # Cascode: M1's current divides between M2's source, M1's own output and the capacitance at M1's drain.
-    cx = (cascode["cgs"] + cascode["cbs"] + input_device["cbd"]
-          + wire("x", "s", "vwell", "igb", *grounds))
-    share = (cascode["gm"] + cascode["gmb"]) / abs(cascode["gm"] + cascode["gmb"] + input_device["gds"] + 1j * omega * cx)
-
     return {
-        "cpin": pads["rfin"] + wire("rfin", "s", "g", *grounds),
+        # input network
+        "cpin": pads["rfin"] + wire("rfin", "s", "g", cascode_gate, *grounds),
         "cdc": capacitors["cdc"] + wire("lga", "rfin"),
-        "cplga": pads["lga"] + wire("lga", "s", *grounds),
+        "cplga": pads["lga"] + wire("lga", "s", cascode_gate, *grounds),
         "rin": rlg + sum(series),
         "lin": lg,
-        "cpg": cpg,
-        "rs": rls + input_device["gm"] * ls / cin,
+        "cpg": wire("g", cascode_gate, *grounds) + pads["g"],
+        "rbias": resistors["rbias"],
+
+        # input device
+        "cgs": input_device["cgs"] + capacitors["cex"] + wire("g", "s"),
+        "cgd": input_device["cgd"] + wire("g", "x"),
+        "g1": input_device["gm"],
+        "gmb1": input_device["gmb"],
+        "gds1": input_device["gds"],
+        "cs": pads["s"] + wire("s", *grounds),
+        "cxs": wire("x", "s"),
         "ls": ls,
-        "cin": cin,
-        "rbias": rbias,
-        "g1": input_device["gm"] * share,
-        "rd": (cascode["gm"] + cascode["gmb"] + cascode["gds"] + input_device["gds"]) / (input_device["gds"] * cascode["gds"]),
-        "cd": cascode["cgd"] + cascode["cbd"] + wire("d", "x", "igb", "xr", *grounds) + pads["d"],
+        "rls": rls,
+
+        # input device's well
+        "cwg": wire(well, "g"),
+        "cws": wire(well, "s"),
+        "cwx": wire(well, "x"),
+        "cw": well_rest,
+
+        # cascode, whose gate is held by its own feed or sits on VDD
+        "gm2": cascode["gm"],
+        "gmb2": cascode["gmb"],
+        "gds2": cascode["gds"],
+        "cx": wire("x", *grounds),
+        "cgs2": cascode["cgs"] + wire("x", cascode_gate),
+        "cgd2": cascode["cgd"] + wire("d", cascode_gate),
+        "ccas": capacitors.get("ccas", 0.0) + wire("s", cascode_gate),
+        "rcas": resistors.get("rcas", 0.0),
+        "ccg": wire(cascode_gate, *grounds),
+
+        # output network
+        "cdx": wire("d", "x"),
+        "cd": wire("d", "s", *grounds) + pads["d"],
         "ld": ld,
         "rld": rld,
-        "rsh": rsh,
+        "rsh": resistors["rsh"],
         "cout": capacitors["cout"] + wire("d", "rfout"),
-        "cpout": pads["rfout"] + wire("rfout", "x", *grounds),
+        "cpout": pads["rfout"] + wire("rfout", "x", "s", cascode_gate, *grounds),
+
+        # package
         "lgnd": bond[0],
         "rgnd": bond[1],
     }
@@ -352,7 +451,8 @@ def model_parameters(input_device, cascode, caps, capacitors, coil, rbias, serie
 
 def cubic_term(amplitudes, outputs, g1, transfer):
     # For i = g1 v + g3 v^3 the fundamental grows as g1 v (1 + 3/4 (g3 / g1) v^2), so the gain against the
-    # smallest tone falls as 1 + kappa A^2 with kappa = 3/4 (g3 / g1) transfer^2.
+    # smallest tone falls as 1 + kappa A^2 with kappa = 3/4 (g3 / g1) transfer^2. transfer is v for 1 V of
+    # open-circuit source.
     amplitudes = np.asarray(amplitudes, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
     if amplitudes.size < 3 or np.any(np.diff(amplitudes) <= 0):

@@ -64,7 +64,59 @@ def test_mim_units_keep_the_cascode_gate_capacitor_apart():
     units = model.mim_units(vcas_core())
     assert units[frozenset(("g", "s"))] == [(7.0, 7.0)]
     assert units[frozenset(("vcas", "s"))] == [(22.0, 22.0)]
+
+
+def test_resistor_chains_that_share_vdd():
+    # Rsh and the cascode's gate feed both end on VDD, so each chain is walked from its other end.
     assert model.resistor_chain(vcas_core(), "D", "VDD") == [("sky130_fd_pr__res_high_po_0p35", 1.5)]
+    assert model.resistor_names(vcas_core(), "vcas", "VDD") == ["X10"]
+    with pytest.raises(MeasureError, match="one chain at net vdd"):
+        model.resistor_chain(vcas_core(), "VDD", "vcas")
+
+
+def test_well_net_is_the_input_bulk():
+    assert model.well_net(vcas_core()) == "vwell"
+    core = vcas_core()
+    core["elements"][1] = ["X1", "S", "G", "x", "VSS", "sky130_fd_pr__nfet_01v8", "w=3", "l=0.15"]
+    with pytest.raises(MeasureError, match="not one net"):
+        model.well_net(core)
+
+
+def test_bulk_devices_take_every_transistor_on_the_well():
+    # The replica's cascode (X4) has no terminal on the well and is left out.
+    assert [words[0] for words in model.bulk_devices(vcas_core())] == ["X0", "X1", "X2", "X3", "X5"]
+    assert [words[0] for words in model.bulk_devices(cells()["cueban_core"])] == ["X0", "X1", "X2", "X3", "X4", "X5"]
+
+
+def test_junctions_by_net():
+    devices = model.bulk_devices(cells()["cueban_core"])
+    values = {}
+    for words in devices:
+        path = model.device_path("xchip.xcore", words)
+        values.update({model.device_vector(path, "capbd"): 3e-15, model.device_vector(path, "capbs"): 4e-15,
+                       model.device_vector(path, "cgb"): -2e-15, model.device_vector(path, "cgbo"): 1e-15})
+    caps = model.junctions(devices, values, "xchip.xcore")
+    assert model.device_path("xchip.xcore", devices[0]) == "m.xdut.xchip.xcore.x0.msky130_fd_pr__nfet_01v8"
+
+    # The inputs' fingers face both ways, and the dummy's three terminals all sit on S.
+    expected = {("x", "vwell"): 7e-15, ("s", "vwell"): 17e-15, ("g", "vwell"): 6e-15,
+                ("x", "vss"): 7e-15, ("d", "vss"): 7e-15, ("vdd", "vss"): 6e-15,
+                ("xr", "vwell"): 3e-15, ("vss", "vwell"): 4e-15, ("igb", "vwell"): 3e-15}
+    assert caps == pytest.approx({frozenset(pair): value for pair, value in expected.items()}, rel=1e-9, abs=1e-20)
+
+
+def test_well_diodes_named_by_the_core_nets():
+    cells = board()
+    core = vcas_core()
+    assert model.well_diodes(cells["cueban_analog"], core) == [("Dwell", frozenset(("vwell", "vdd")))]
+    cells["cueban_analog"]["elements"].append(["Dstray", "VWELL", "SWWELL", "pw2dn"])
+    with pytest.raises(MeasureError, match="SWWELL, which is no port"):
+        model.well_diodes(cells["cueban_analog"], core)
+
+
+def test_merged_adds_each_pair():
+    one, two = frozenset(("g", "s")), frozenset(("d", "x"))
+    assert model.merged({one: 1e-15}, {one: 2e-15, two: 5e-15}) == pytest.approx({one: 3e-15, two: 5e-15}, abs=1e-20)
 
 
 def test_core_fingers_missing_cascode():
@@ -131,7 +183,8 @@ def test_gate_resistance_missing():
 
 # PACKAGE
 def test_levels():
-    assert model.levels(board()) == {"core": "xchip.xcore", "attenuator": "xchip.xatt", "load": "xmount.xld"}
+    assert model.levels(board()) == {"chip": "xchip", "core": "xchip.xcore", "attenuator": "xchip.xatt",
+                                     "load": "xmount.xld"}
 
 
 def test_instance_not_one():
@@ -210,10 +263,9 @@ def test_summed_takes_bsim_signs():
                                  "cgso": 7e-16, "cgdo": 7e-16, "cgbo": 0.0, "capbd": 2e-15, "capbs": 3e-15}.items():
             values[model.device_vector(path, parameter)] = scale * value
     total = model.summed(values, paths)
-    assert total["gm"] == pytest.approx(3e-3)
-    assert total["cgs"] == pytest.approx(3 * (1e-15 + 7e-16))
-    assert total["cgd"] == pytest.approx(3 * (1e-17 + 7e-16))
-    assert total["cgb"] == pytest.approx(1.5e-15)
+    assert (total["gm"], total["gds"], total["gmb"]) == pytest.approx((3e-3, 3e-5, 6e-4), rel=1e-9)
+    assert total["cgs"] == pytest.approx(3 * (1e-15 + 7e-16), rel=1e-9)
+    assert total["cgd"] == pytest.approx(3 * (1e-17 + 7e-16), rel=1e-9)
 
 
 def test_read_printed():
@@ -302,41 +354,95 @@ def test_output_power():
 
 
 # MODEL PARAMETERS
-DEVICE = {"gm": 20e-3, "gds": 1e-4, "gmb": 2e-3, "cgs": 100e-15, "cgd": 20e-15, "cgb": 10e-15, "cbd": 30e-15,
-          "cbs": 30e-15}
+INPUT = {"gm": 20e-3, "gds": 1e-4, "gmb": 2e-3, "cgs": 100e-15, "cgd": 20e-15}
+CASCODE = {"gm": 18e-3, "gds": 3e-4, "gmb": 1e-3, "cgs": 70e-15, "cgd": 25e-15}
 COIL = {"gate": (40e-9, 23.5), "source": (1.1e-9, 0.65), "load": (26e-9, 15.2)}
 CAPACITORS = {"cex": 180e-15, "cdc": 3e-12, "cout": 0.4e-12}
+RESISTORS = {"rbias": 65e3, "rsh": 4e3}
 NO_PADS = dict.fromkeys(model.PINS, 0.0)
+FEMTO = {"rel": 1e-9, "abs": 1e-20}  # pytest.approx would take any two femtofarad values as equal otherwise
 
 
-def parameters(caps=None, series=(), pads=NO_PADS, bond=(1e-9, 0.1), cascode_gate="vdd"):
-    return model.model_parameters(DEVICE, DEVICE, caps or {}, CAPACITORS, COIL, 65e3, list(series), 4e3, pads, bond,
-                                  cascode_gate)
+def parameters(caps=None, series=(), pads=NO_PADS, bond=(1e-9, 0.1), cascode_gate="vdd", capacitors=CAPACITORS,
+               resistors=RESISTORS):
+    return model.model_parameters(INPUT, CASCODE, caps or {}, capacitors, resistors, COIL, list(series), pads, bond,
+                                  cascode_gate, "vwell")
 
 
-def test_model_parameters_add_the_series_resistances():
+def pairs(**named):
+    return {frozenset(name.split("_")): value for name, value in named.items()}
+
+
+def added(caps, names, **options):
+    plain, wired = parameters(**options), parameters(caps, **options)
+    return {name: wired[name] - plain[name] for name in names}
+
+
+def test_core_parts_for_both_cascode_gates():
+    assert model.core_parts(cells()["cueban_core"]) == (
+        {"cex": ("g", "s"), "cdc": ("lga", "rfin"), "cout": ("d", "rfout")}, {"rbias": ("igb", "g"), "rsh": ("d", "vdd")})
+    capacitors, chains = model.core_parts(vcas_core())
+    assert capacitors["ccas"] == ("vcas", "s")
+    assert chains["rcas"] == ("vcas", "vdd")
+    assert model.resistor_chain(vcas_core(), *chains["rcas"]) == [("sky130_fd_pr__res_high_po_0p35", 1.6)]
+
+
+def test_model_parameters_from_each_device():
     plain, loaded = parameters(), parameters(series=[2.0, 1.3])
     assert loaded["rin"] - plain["rin"] == pytest.approx(3.3)
     assert plain["rin"] == pytest.approx(23.5)
-    assert loaded["rsh"] == 4e3
-    cin = 100e-15 + 180e-15 + 20e-15 * (1 + 20e-3 / 22e-3)
-    assert plain["cin"] == pytest.approx(cin)
-    assert plain["cpg"] == pytest.approx(10e-15)
-    assert plain["rs"] == pytest.approx(0.65 + 20e-3 * 1.1e-9 / cin)
-    assert (plain["lin"], plain["ls"]) == (40e-9, 1.1e-9)
+    assert (plain["g1"], plain["gmb1"], plain["gds1"]) == (20e-3, 2e-3, 1e-4)
+    assert (plain["gm2"], plain["gmb2"], plain["gds2"]) == (18e-3, 1e-3, 3e-4)
+    assert plain["cgs"] == pytest.approx(280e-15, **FEMTO)
+    assert (plain["cgd"], plain["cgs2"], plain["cgd2"]) == pytest.approx((20e-15, 70e-15, 25e-15), **FEMTO)
+    assert (plain["lin"], plain["ls"], plain["rls"], plain["ld"], plain["rld"]) == (40e-9, 1.1e-9, 0.65, 26e-9, 15.2)
+    assert (plain["rbias"], plain["rsh"]) == (65e3, 4e3)
+
+
+def test_model_parameters_place_the_junctions():
+    # M1's junctions and gate-to-bulk go to the well, M2's to VSS, as the operating point gives them by net.
+    caps = pairs(g_vwell=10e-15, x_vwell=30e-15, s_vwell=40e-15, x_vss=45e-15, d_vss=35e-15, vcas_vss=5e-15)
+    names = ("cwg", "cwx", "cws", "cw", "cx", "cd", "cs", "cpg", "ccg")
+    assert added(caps, names, cascode_gate="vcas") == pytest.approx(
+        {"cwg": 10e-15, "cwx": 30e-15, "cws": 40e-15, "cw": 0.0, "cx": 45e-15, "cd": 35e-15, "cs": 0.0, "cpg": 0.0,
+         "ccg": 5e-15}, **FEMTO)
+
+
+def test_model_parameters_put_the_rest_of_the_well_to_ground():
+    # The well diode, the replica's junctions and any wiring from the well to a net other than G, S or x.
+    caps = pairs(vwell_vdd=100e-15, xr_vwell=6e-15, igb_vwell=3e-15, vss_vwell=8e-15, vcas_vwell=1e-15,
+                 g_vwell=7e-15, s_vwell=5e-15)
+    assert added(caps, ("cw", "cwg", "cws", "cwx", "cpg", "cs"), cascode_gate="vcas") == pytest.approx(
+        {"cw": 118e-15, "cwg": 7e-15, "cws": 5e-15, "cwx": 0.0, "cpg": 0.0, "cs": 0.0}, **FEMTO)
 
 
 def test_model_parameters_place_each_pad():
     pads = {"rfin": 101e-15, "lga": 102e-15, "g": 103e-15, "s": 104e-15, "d": 105e-15, "rfout": 106e-15}
     plain, packaged = parameters(), parameters(pads=pads, bond=(1.2e-9, 0.2))
-    added = {name: packaged[name] - plain[name] for name in ("cpin", "cplga", "cpg", "cd", "cpout", "cin")}
-    assert added == pytest.approx({"cpin": 101e-15, "cplga": 102e-15, "cpg": 103e-15, "cd": 105e-15,
-                                   "cpout": 106e-15, "cin": 0.0}, abs=1e-20)
+    added = {name: packaged[name] - plain[name] for name in ("cpin", "cplga", "cpg", "cs", "cd", "cpout", "cgs")}
+    assert added == pytest.approx({"cpin": 101e-15, "cplga": 102e-15, "cpg": 103e-15, "cs": 104e-15, "cd": 105e-15,
+                                   "cpout": 106e-15, "cgs": 0.0}, **FEMTO)
     assert (packaged["lgnd"], packaged["rgnd"]) == (1.2e-9, 0.2)
 
 
-@pytest.mark.parametrize("cascode_gate, drain", [("vdd", 5e-15), ("vcas", 7e-15)])
-def test_model_parameters_take_the_cascode_gate_as_ground_once(cascode_gate, drain):
-    caps = {frozenset(("d", "vdd")): 5e-15, frozenset(("d", "vcas")): 2e-15}
-    plain = parameters()
-    assert parameters(caps, cascode_gate=cascode_gate)["cd"] - plain["cd"] == pytest.approx(drain)
+def test_model_parameters_with_the_cascode_gate_on_vdd():
+    # Wiring to VDD then belongs to the cascode's gate, which the model ties to ground, and counts once.
+    caps = pairs(d_vdd=5e-15, x_vdd=6e-15, s_vdd=7e-15, d_vcas=2e-15)
+    assert added(caps, ("cgd2", "cgs2", "ccas", "cd", "cx", "cs")) == pytest.approx(
+        {"cgd2": 5e-15, "cgs2": 6e-15, "ccas": 7e-15, "cd": 0.0, "cx": 0.0, "cs": 0.0}, **FEMTO)
+    wired = parameters(caps)
+    assert (wired["ccas"], wired["rcas"]) == (pytest.approx(7e-15, **FEMTO), 0.0)
+
+
+def test_model_parameters_with_the_cascode_gate_on_vcas():
+    caps = pairs(d_vdd=5e-15, d_vcas=2e-15, vcas_s=25e-15, vcas_vss=11e-15, x_s=8e-15, d_x=7e-15, g_s=9e-15)
+    options = {"cascode_gate": "vcas", "capacitors": dict(CAPACITORS, ccas=0.6e-12),
+               "resistors": dict(RESISTORS, rcas=2.5e3)}
+    plain = parameters(**options)
+    assert plain["ccas"] == pytest.approx(0.6e-12, **FEMTO)
+    assert plain["rcas"] == 2.5e3
+
+    # Cex and the G to S wiring stay on M1's gate, apart from the cascode gate's Ccas.
+    assert added(caps, ("cgd2", "cd", "ccas", "ccg", "cgs", "cxs", "cdx", "cx"), **options) == pytest.approx(
+        {"cgd2": 2e-15, "cd": 5e-15, "ccas": 25e-15, "ccg": 11e-15, "cgs": 9e-15, "cxs": 8e-15, "cdx": 7e-15,
+         "cx": 0.0}, **FEMTO)

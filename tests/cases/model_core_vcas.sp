@@ -10,7 +10,7 @@ X6 G S sky130_fd_pr__cap_mim_m3_1 l=7 w=7
 X7 vcas S sky130_fd_pr__cap_mim_m3_1 l=22 w=22
 X8 LGA RFIN sky130_fd_pr__cap_mim_m3_1 l=19.5 w=19.5
 X9 RFOUT D sky130_fd_pr__cap_mim_m3_1 l=14.5 w=14.5
-X10 VDD vcas VSS sky130_fd_pr__res_high_po_0p35 l=1.5
+X10 VDD vcas VSS sky130_fd_pr__res_high_po_0p35 l=1.6
 X11 D VDD VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 X12 VDD dec VSS sky130_fd_pr__res_generic_po w=1 l=2
 X13 dec VSS sky130_fd_pr__cap_mim_m3_1 l=22.5 w=22.5
