@@ -100,33 +100,53 @@ um of edge) is carried in `cueban_analog` as a pw2dn diode, as M1's is
 `model/cueban_lna.va` is a Verilog-A two-port of the high-gain mode in its package that OpenVAF
 compiles in `make build`. Its input is the RFIN pad, the coupling capacitor, the LGA pad, and the
 gate coil in series with a resistance that holds the coil's loss, the attenuator's bypass switch and
-Rg. At G a shunt capacitance holds the G pad, M1's gate to bulk and the gate's wiring. The source
-coil follows in series with its loss and gm Ls / Cin, and then the gate-to-source capacitance with
-M1's Miller part, across which the control voltage v lies. A transconductance i = g1 v + g3 v^3
-drives the output network, the load coil with its loss, Rsh, the drain node's capacitance with the
-D pad, the series Cout and the RFOUT pad. Every pad and every capacitance of the chip returns to the
-chip's ground, which reaches the board's ground through the package's ground bond, because that
-bond couples the drain's swing back into the gate. The S pad and the supply bond are left out
-(`doc/notes/model_package.rst`). White noise sources sit at the input and at the drain.
+Rg. At G a shunt capacitance holds the G pad and the gate's wiring, beside Rbig. M1 is a
+transconductance i = g1 v + g3 v^3 from its drain (x) to S with its output conductance, where v lies
+across Cgs, which holds M1's own cgs, Cex and the wiring from G to S. M1's well is a node of its own,
+joined to G, S and x by M1's junctions and gate-to-bulk capacitance and to the chip's ground by the
+well diode, and gmb1 acts on it. The source coil with its loss runs from S to the board's ground. The
+cascode M2 joins x to D, and its gate is a node held to the supply by Rcas and to S by Ccas. The
+output network is the load coil with its loss, Rsh, the drain node's capacitance with the D pad, the
+series Cout and the RFOUT pad. Every pad and every capacitance of the chip returns to the chip's
+ground, which reaches the board's ground through the package's ground bond, because that bond couples
+the drain's swing back into the gate. The supply bond is left out (`doc/notes/model_package.rst`).
+White noise sources sit at the input and at the drain.
 
 The model bench (`benches/model.py`) makes the parameters afresh at every corner from block runs of
 the transistors, with the extracted core in its package (`cueban_analog_board`), and never from
-S-parameters:
+S-parameters. It finds the cascode by its channel from x to D, whatever net its gate is on.
 
 | Parameter | Block run |
 |---|---|
-| gm, gds and the gate capacitances of M1 and M2 | operating point of the packaged macro, summed over the extracted fingers |
-| Cex, Cdc and Cout | each capacitor's MIM units alone at the corner, with the extracted wiring beside them |
-| the coils, Rg, Rbig and Rsh | the netlist of `cueban_mount`, and the segments of Rbig and of Rsh alone at the corner |
+| gm, gmb, gds and the gate capacitances of M1 and M2 | operating point of the packaged macro, summed over the extracted fingers |
+| junction and gate-to-bulk capacitances | operating point, for M1, M2 and every transistor on M1's well, each placed between the two nets it joins, with the well diode of `cueban_analog` |
+| Cex, Ccas, Cdc and Cout | each capacitor's MIM units alone at the corner, found by the nets they join (G to S, the cascode's gate to S), with the extracted wiring beside them |
+| Rbig, Rsh and Rcas | their segments alone at the corner |
+| the coils and Rg | the netlist of `cueban_mount` |
 | the pads and the ground bond | the netlist of `cueban_package` |
 | the bypass switch's resistance | operating point of the packaged macro, its fingers' output conductance summed |
 | input and output noise | .noise of the packaged macro, split by where each device's noise enters |
-| g3 | single tones of -40 to -28 dBm on the packaged macro, from the gain's fall or rise with amplitude, against the control voltage of the model's own linear run |
+| g3 | single tones of -40 to -28 dBm on the packaged macro, from the gain's fall or rise with amplitude, against M1's gate-source voltage in the model's own linear run |
 
 The bench then runs the model and the transistors' .sp at 1.4 GHz and prints `s21_error_db` for
 model_agreement, the model's own `s21_db` for model_s21, and `iip3_dbm` from two tones of -40 and
 -35 dBm each at 1400 and 1401 MHz on the model. `make linearity` runs the same two tones on the
 transistors at tt and writes `doc/linearity.rst`.
+
+These figures come from `signoff sim signoff/cueban.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 -j 2` at commit 5cc9a55, with runs ended 2026-12-25 02:46 UTC.
+
+| Corner | Model S21 (dB) | Transistors' S21 (dB) | s21_error_db | iip3_dbm |
+|---|---|---|---|---|
+| tt | 15.98 | 16.07 | 0.086 | -8.16 |
+| ss_cold | 13.75 | 13.84 | 0.090 | +6.52 |
+| ss_hot | 14.33 | 14.41 | 0.085 | -8.26 |
+| ff_cold | 16.71 | 16.75 | 0.043 | -8.78 |
+| ff_hot | 17.18 | 17.26 | 0.074 | -5.37 |
+
+With `tests/faults/gate_leg_width_slip.patch` applied to a copy of that commit, the same command
+gave a model S21 of 5.30 dB at ss_cold and 5.31 dB at ss_hot (runs ended 2026-12-25 02:48 UTC), so
+model_s21 fails on the fault.
 
 ## Results
 
@@ -257,7 +277,7 @@ Generated by `scripts/bench_times.py`: each run time spans the files of the benc
 | bodybias | reference and core, 5 us from a supply step | body_bias_current, well_bias_alone | 0.8 s | 1 |
 | sequencer | the sequencer alone with its macro loads, two wake-ups at opposite PD phases with a mode pin raised before each, 8.5 us | sequencer_steps_mismatch (200 seeds) | 23 s, mean of 200 seeds | 2 |
 | noise_reference | a matched 3 dB pad through the rf bench's noise path | noise_reference | 0.4 s | 1 |
-| model | command: block runs of the macro (operating point, each MIM, Rbig and Rsh alone, .noise, single tones of -40 to -28 dBm for 30 ns at 16 steps a period), the model's parameters from them, then .sp of model and transistors and two tones on the model (`benches/model.py`) | model_agreement, model_s21, iip3 | 11 s | 2 |
+| model | command: block runs of the macro (operating point, each MIM, Rbig, Rsh and Rcas alone, .noise, single tones of -40 to -28 dBm for 30 ns at 16 steps a period), the model's parameters from them, then .sp of model and transistors and two tones on the model (`benches/model.py`) | model_agreement, model_s21, iip3 | 11 s | 2 |
 | flow | command, no corners: the flow's route report, and OpenSTA on its final netlist and parasitics with one Liberty at a time (slow, fast) and a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold | 1.1 s | 1 |
 | logic | command, no corners: the sequencer's RTL in Icarus, a self-checking bench over PD phases, PD raised at every step, clock stops and mode pins at every phase, and a reset test (`tb/`) | sequencer_bench, sequencer_reset | 0.3 s | 1 |
 
