@@ -21,7 +21,7 @@ TWO_TONE_SETTLE = 40e-9  # s
 TWO_TONE_WINDOW = 1e-6  # s, one period of the 1 MHz spacing and whole periods of both tones
 STEPS_PER_PERIOD = 32
 TONE_STEPS_PER_PERIOD = 16  # the single tones' fit moved g3 by 1.3% and IIP3 by 0.05 dB from 32 (doc/notes/ci_time.rst)
-MACRO = "Xdut{n} vdd 0 rfin{n} rfout{n} vdd vdd 0 0 cueban_analog"
+MACRO = "Xdut{n} vdd 0 rfin{n} rfout{n} vdd vdd 0 0 cueban_analog_board"
 
 
 def amplitude(dbm):
@@ -58,20 +58,28 @@ def measure_chain(body, name, chain):
         body.append(f"X{name}{index} {name}{index} {end} 0 {device} l={length}")
 
 
-def operating_point(folder, header, netlist, core, attenuator):
+def operating_point(folder, header, netlist, core, attenuator, analog, levels, coil_loss):
     inputs, cascodes = model.core_fingers(core)
-    path = "m.xdut.xcore.{}.msky130_fd_pr__nfet_01v8"
-    input_paths = [path.format(name.lower()) for name in inputs]
-    cascode_paths = [path.format(name.lower()) for name in cascodes]
+    path = "m.xdut.{}.{}.msky130_fd_pr__nfet_01v8"
+    input_paths = [path.format(levels["core"], name.lower()) for name in inputs]
+    cascode_paths = [path.format(levels["core"], name.lower()) for name in cascodes]
     vectors = [model.device_vector(device, parameter)
                for device in input_paths + cascode_paths for parameter in model.OP_PARAMETERS]
-    bypass = [model.device_vector(f"m.xdut.xatt.{name.lower()}.msky130_fd_pr__nfet_01v8", "gds")
+    bypass = [model.device_vector(path.format(levels["attenuator"], name.lower()), "gds")
               for name in model.bypass_fingers(attenuator)]
+
+    # Junctions of M1, M2 and the rest of M1's well
+    devices = model.bulk_devices(core)
+    bulk = [model.device_vector(model.device_path(levels["core"], words), parameter)
+            for words in devices for parameter in model.BULK_PARAMETERS]
+    bulk = [vector for vector in bulk if vector not in vectors]
+    diodes = {model.device_vector(f"d.xdut.{levels['chip']}.{name.lower()}", "cd"): pair
+              for name, pair in model.well_diodes(analog, core)}
 
     # Each capacitor of the core is measured alone at the corner, as its units in parallel.
     body = transistors(header, netlist) + [MACRO.format(n=""), "Rsource rfin 0 50", "Rload rfout 0 50"]
     units = model.mim_units(core)
-    capacitors = {"cex": ("g", "s"), "cdc": ("lga", "rfin"), "cout": ("d", "rfout")}
+    capacitors, chains = model.core_parts(core)
     for name, pair in capacitors.items():
         found = units.get(frozenset(pair))
         if not found:
@@ -79,27 +87,29 @@ def operating_point(folder, header, netlist, core, attenuator):
         body.append(f"V{name} {name} 0 dc 0 ac 1")
         body += [f"X{name}{index} {name} 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}" for index, (w, l) in enumerate(found)]
 
-    measure_chain(body, "rbias", model.resistor_chain(core, "IGB", "G"))
-    output = model.resistor_chain(core, "D", "VDD")
-    measure_chain(body, "rsh", output)
+    for name, (start, end) in chains.items():
+        measure_chain(body, name, model.resistor_chain(core, start, end))
 
-    control = ["op", *[f"print {vector}" for vector in vectors + bypass], "print i(vrbias) i(vrsh)",
+    currents = [f"i(v{name})" for name in chains]
+    control = ["op", *[f"print {vector}" for vector in vectors + bypass + bulk + list(diodes)],
+               "print " + " ".join(currents),
                f"ac lin 1 {FREQUENCY} {FREQUENCY}",
                *[f"let c{name} = abs(imag(i(v{name}))) / {2 * math.pi * FREQUENCY}" for name in capacitors],
                "print " + " ".join(f"c{name}" for name in capacitors)]
     log = simulate(folder, "op", "Cueban operating point of the input device and cascode", body, control)
 
-    values = model.read_printed(log, vectors + bypass + ["i(vrbias)", "i(vrsh)"])
+    values = model.read_printed(log, vectors + bypass + bulk + list(diodes) + currents)
     capacitance = model.read_printed(log, [f"c{name}" for name in capacitors])
     return {
         "input": model.summed(values, input_paths),
         "cascode": model.summed(values, cascode_paths),
-        "capacitors": {name: value for name, value in zip(capacitors, capacitance.values())},
-        "rbias": 1 / abs(values["i(vrbias)"]),
-        "rsh": 1 / abs(values["i(vrsh)"]),
+        "capacitors": {name: capacitance[f"c{name}"] for name in capacitors},
+        "resistors": {name: 1 / abs(values[f"i(v{name})"]) for name in chains},
+        "junctions": model.merged(model.junctions(devices, values, levels["core"]),
+                                  {pair: values[vector] for vector, pair in diodes.items()}),
         "bypass": 1 / sum(values[vector] for vector in bypass),
-        "output_devices": input_paths + cascode_paths + ["r.xdut.xld.r1"],
-        "output_prefixes": [f"r.xdut.xcore.{name.lower()}." for name in model.resistor_names(core, "D", "VDD")],
+        "output_devices": input_paths + cascode_paths + [f"r.xdut.{levels['load']}.{coil_loss.lower()}"],
+        "output_prefixes": [f"r.xdut.{levels['core']}.{name.lower()}." for name in model.resistor_names(core, "D", "VDD")],
     }
 
 
@@ -170,6 +180,16 @@ def model_sparameters(folder, values):
     return s, noise.read_input_noise(folder / "model_noise.txt", FREQUENCY)
 
 
+def model_transfer(folder, values):
+    # M1's gate-source voltage for 1 V of open-circuit source. The source coil and the ground bond feed the
+    # output back into the input, so it is read from the model's own linear run.
+    body = [model_card(values), "Nlna rfin rfout lna", "Vsource source 0 dc 0 ac 1",
+            "Rsource source rfin 50", "Rload rfout 0 50"]
+    control = [f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let transfer = mag(v(nlna#g) - v(nlna#s))", "print transfer"]
+    log = simulate(folder, "model_transfer", "Cueban model, control voltage at 1.4 GHz", body, control)
+    return model.read_printed(log, ["transfer"])["transfer"]
+
+
 def model_two_tone(folder, values):
     low, high = FREQUENCY, FREQUENCY + TWO_TONE_SPACING
     body = [model_card(values)]
@@ -190,14 +210,20 @@ def main():
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     cells = model.read_subcircuits(Path(netlist).read_text())
-    analog = model.read_subcircuits((ROOT / "ip" / "cueban.sp").read_text())
+    board = model.read_subcircuits((ROOT / "ip" / "cueban.sp").read_text())
     core = model.subcircuit(cells, "cueban_core")
-    macro = model.subcircuit(analog, "cueban_analog")
+    coil = model.subcircuit(cells, "cueban_coil")
+    mount = model.subcircuit(board, "cueban_mount")
+    package = model.subcircuit(board, "cueban_package")
 
-    point = operating_point(folder, header, netlist, core, model.subcircuit(cells, "cueban_attenuator"))
-    values = model.model_parameters(point["input"], point["cascode"], model.wiring(core), point["capacitors"],
-                                    model.coils(macro, model.subcircuit(cells, "cueban_coil")), point["rbias"],
-                                    [point["bypass"], model.gate_resistance(macro)], point["rsh"])
+    point = operating_point(folder, header, netlist, core, model.subcircuit(cells, "cueban_attenuator"),
+                            model.subcircuit(board, "cueban_analog"), model.levels(board), model.coil_loss(coil))
+    caps = model.merged(model.wiring(core), point["junctions"])
+    values = model.model_parameters(point["input"], point["cascode"], caps, point["capacitors"],
+                                    point["resistors"], model.coils(mount, coil),
+                                    [point["bypass"], model.gate_resistance(mount)],
+                                    model.package_pads(mount, package), model.ground_bond(mount, package),
+                                    model.cascode_gate(core), model.well_net(core))
 
     contributions, inoise, onoise, transimpedance = noise_run(folder, header, netlist)
     drain = point["output_devices"] + [name for name in contributions
@@ -206,7 +232,7 @@ def main():
 
     outputs = tone_sweep(folder, header, netlist)
     values["g3"] = model.cubic_term([amplitude(level) for level in TONE_LEVELS], outputs, values["g1"],
-                                    model.input_transfer(values))
+                                    model_transfer(folder, values))
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.6g}\n" for name, value in values.items()))
 
     measured = transistor_sparameters(folder, header, netlist)
