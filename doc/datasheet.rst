@@ -12,24 +12,39 @@ links.
 
 The macro holds the drawn attenuator ``cueban_attenuator`` at RFIN, the drawn core ``cueban_core``
 (input device, cascode, MIM capacitors, gate-bias mirror and body-bias generator), the current
-reference and the sequencer. The attenuator is a switched T of about 14 dB ahead of the core's DC
-block, bypassed by a wide nfet in high gain. The three coils, the pads and the ESD protection are
-left to the chip.
+reference and the sequencer, which runs from an RC-filtered branch of VDD so that its clock edges
+stay off the amplifier's supply. The attenuator is a switched T of about 14 dB ahead of the core's DC
+block, bypassed by a wide nfet in high gain. The three coils and the ESD protection are left to the
+chip.
 
 Every figure below is untrimmed and comes from ngspice runs of the transistors. Its source names the
 netlist of each block in the figure's testbench.
 
-====================  ====================================================================================
-Source                Netlist
-====================  ====================================================================================
-extracted core        extracted by Magic from the core's layout, with capacitance only
-extracted attenuator  extracted by Magic from the attenuator's layout, with capacitance only
-schematic reference   the reference as drawn by hand in SPICE, with estimated wire loads
-generated sequencer   written from the stock OpenROAD flow's final netlist, on the kit's cell netlists
-model                 the Verilog-A model, with its parameters from block runs at the same corner
-====================  ====================================================================================
+=======================  ================================================================================
+Source                   Netlist
+=======================  ================================================================================
+extracted core           extracted by Magic from the core's layout, with capacitance only
+extracted attenuator     extracted by Magic from the attenuator's layout, with capacitance only
+schematic reference      the reference as drawn by hand in SPICE, with estimated wire loads
+schematic supply filter  the sequencer's supply filter as drawn by hand in SPICE
+generated sequencer      written from the stock OpenROAD flow's final netlist, on the kit's cell netlists
+model                    the Verilog-A model, with its parameters from block runs at the same corner
+=======================  ================================================================================
 
-In every testbench the coils are lumped models with the values given under "What the chip provides".
+Every figure is taken at the pins of the package model below, which every testbench wraps around the
+macro, with the coils as lumped models of the values given under "What the chip provides".
+
+===================================  =========================================================================
+Item                                 Model
+===================================  =========================================================================
+RF pads (RFIN, LGA, G, S, D, RFOUT)  100 fF each to the chip's VSS
+Supply bonds                         VDD and VSS each through 1 nH in series with 0.1 ohm to the board
+Off-chip parts                       Ld and the supply source on the board's supply, Ls and the 50 ohm ports
+                                     on the board's ground, Lg between the LGA and G pads
+===================================  =========================================================================
+
+A package with more pad capacitance or longer supply bonds must be checked again. The design against
+this model is described in ``doc/notes/package.rst``.
 
 Pins
 ----
@@ -546,9 +561,9 @@ The sequencer is placed and routed by the flow in a die of 40 um by 40 um (``flo
 What the chip provides
 ----------------------
 
-The macro has no pads and no ESD protection. The chip provides both for its nine pins, and their
-capacitance at RFIN and RFOUT is not in any testbench, so the input and output match must be checked
-again with them.
+Every testbench carries 100 fF of pad on each RF pin and 1 nH bonds on VDD and VSS, as in the package
+model above. The chip provides the ESD protection, whose capacitance beyond that model is not in any
+testbench, so the input and output match must be checked again with it.
 
 The chip also provides the three coils. Every figure above was simulated with each coil as an
 inductance in series with the loss that gives a Q of 15 at 1.4 GHz.
@@ -558,7 +573,7 @@ Coil   Between            Inductance  Q at 1.4 GHz  Series loss
 =====  =================  ==========  ============  ===========
 Lg     LGA and G          40 nH       15            23.5 ohm
 Ls     S and VSS          1.1 nH      15            0.65 ohm
-Ld     VDD and D          26.4 nH     15            15.5 ohm
+Ld     VDD and D          21.5 nH     15            12.6 ohm
 =====  =================  ==========  ============  ===========
 
 A coil of lower Q raises the noise figure, mostly through Lg, and lowers S21 through Ld. Lg and Ls

@@ -43,7 +43,8 @@ SIZE = (6, 3.5)  # in
 DPI = 100
 WIDTH = 105  # characters of prose
 COLOURS = ["black", "tab:blue", "tab:cyan", "tab:red", "tab:orange"]
-BLOCKS = {"core": "core", "attenuator": "attenuator", "iref": "reference", "sequencer": "sequencer"}
+BLOCKS = {"core": "core", "attenuator": "attenuator", "iref": "reference", "supply_filter": "supply filter",
+          "sequencer": "sequencer"}
 RECORDED = {"rf_both": "make both", "sequencer": "make latency"}  # benches that signoff run leaves out
 OUTPUTS = {"v(ref_en)": "REF_EN", "v(bias_en)": "BIAS_EN", "v(ready)": "READY", "v(gain_sel)": "GAIN_SEL",
            "v(power_sel)": "POWER_SEL"}
