@@ -7,7 +7,8 @@ changing anything. Cases 11 to 19 came from the review of the first landing, whi
 for the drawn core, the model and the sequencer, and ran a 200-seed mismatch run at tt. The tables
 keep the failing case, its severity, what we changed, and the run or test that covers it. Cases 20
 to 25 came from the review of the plan for the low-gain and low-power modes and of the signed-off
-landing. Rows and benches are those of ``signoff/cueban.toml``, ``signoff/cueban_core.toml`` and
+landing. Cases 27 to 33 came from the review of the plan for the modes' mismatch, the package and
+the drawn reference. Rows and benches are those of ``signoff/cueban.toml``, ``signoff/cueban_core.toml`` and
 ``signoff/cueban_attenuator.toml``.
 
 .. list-table::
@@ -225,7 +226,8 @@ The review of the modes plan and of the signed-off landing:
      - minor
      - M1's gate is contacted at both ends, which takes the drawn estimate from 21.3 to 8.8 ohm. It
        lies behind M1's own gate capacitance, so ``cueban_analog`` carries it between the gate coil
-       and G as 1.3 ohm, scaled by the square of that capacitance's share of G
+       and G as 1.15 ohm with the G pad (1.3 ohm before the package), scaled by the square of that
+       capacitance's share of G
        (``doc/notes/gate_resistance.rst``).
      - the rf benches' ``noise_figure``, ``s11`` and ``s21`` rows in every mode, with the resistor
        in place
@@ -243,3 +245,46 @@ The review of the modes plan and of the signed-off landing:
      - A via stack and a met4 strap of its own take the feed to about 4.2 ohm
        (``doc/notes/cascode_gate_feed.rst``).
      - the estimate in the note, and the stability rows, which assume a grounded gate
+   * - 27
+     - Low-power power spreads more over mismatch than in high gain: 200 seeds of rf_lowpower at tt
+       gave a mean plus three standard deviations of 0.476 mW.
+     - major
+     - IGB's legs are 20 and 16 units, and low power keeps the 16. The same 200 seeds give 0.427 mW
+       (``doc/notes/low_power_mismatch.rst``).
+     - ``lowpower_power_mismatch`` over the 20 seeds of active_power_mismatch, and the rf_lowpower
+       tables of ``doc/mismatch.rst`` (``make mismatch``)
+   * - 28
+     - Every stability row prints 1.0001, mu at 0.1 GHz, so a real dip to that value elsewhere would
+       read the same.
+     - minor
+     - The rf post script prints the lowest mu from 1 to 20 GHz with its frequency (commit 4c746ce),
+       and the datasheet plots mu less 1 on a log axis in every mode.
+     - ``mu_band``, ``lowpower_mu_band`` and ``lowgain_mu_band`` at every corner, the lowest-mu cases
+       of ``tests/test_sparams.py`` and the mu plot's cases of ``tests/test_datasheet.py``
+   * - 29
+     - lowgain_compression had no lower bound, so gain expansion passed.
+     - minor
+     - ``min = -1`` on the row (commit 4c746ce).
+     - ``lowgain_compression`` at every corner
+   * - 31
+     - With VDD and VSS behind 1 nH bonds, K falls below 1 at every corner.
+     - critical
+     - The package model in every bench, M2's gate fed through 2.5 kohm and held to S by 0.6 pF, and
+       2 pF of Cdec behind 30 ohm (``doc/notes/package.rst``). Supply pins beside the RF stage belong
+       to the drawn macro, which is not built yet.
+     - ``stability``, ``stability_mu``, ``stability_wide``, ``mu_band`` and their twins in the modes,
+       with the package in place; the macro's pins stand in ``signoff/pending``
+   * - 32
+     - LGA, G, S and D are pads, yet no bench had a pad. 100 fF at G alone detunes the input.
+     - major
+     - 100 fF on every RF pin in every bench, Cex down to 0.10 pF, Cout to 0.43 pF and Ld to 21.5
+       nH (``doc/notes/package.rst``). The coil and pad tolerance record (``make coils``) is not
+       built yet.
+     - every rf row with the package in place; ``make coils`` stands in ``signoff/pending``
+   * - 33
+     - With the IBB leg open every row passed, with VWELL at 3 uV.
+     - critical
+     - Project row ``well_bias_floor`` holds the settled VWELL at 0.25 V or more at every corner. The
+       drawn reference's rows belong to the next drawn block.
+     - ``well_bias_floor`` on the rf bench, and the planted fault ``tests/faults/bias_leg_open.patch``
+       that it catches; ``iref_startup`` and ``iref_ibb_startup`` stand in ``signoff/pending``

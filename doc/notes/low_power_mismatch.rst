@@ -10,7 +10,7 @@ Failure
 
 With two equal legs of 18 units, low power kept half of IGB. Over 200 mismatch seeds of the
 rf_lowpower bench at tt (``signoff sim signoff/cueban.toml rf_lowpower --corner tt --samples 200 -j 2
---out build/before/rf_lowpower.tt`` on the design of commit 5f2e90b, 2026-12-25, ended 02:43 UTC),
+--out build/before/rf_lowpower.tt`` on the design of commit 5f2e90b, 2026-12-25, ended 02:38 UTC),
 the analog macro's power had a mean of 0.3974 mW and a standard deviation of 0.0260 mW. The mean
 plus three standard deviations was 0.4755 mW and the largest seed 0.4703 mW, above the low-power
 budget of 0.45 mW.
@@ -44,11 +44,12 @@ the limit, so they were not run.
      - 0.4223
 
 The 20 and 16 figures come from ``signoff sim signoff/cueban.toml rf_lowpower --corner tt --samples
-200 -j 3 --out build/after/rf_lowpower.tt`` on the design of commit 166c22d, ended 02:50 UTC on the
+200 -j 3 --out build/after/rf_lowpower.tt`` on the design of commit 166c22d, ended 02:48 UTC on the
 same day. ``doc/mismatch.rst`` records the final design over the same seeds and at ss_cold.
 
 The cost is gain in low power. At the five corners (``signoff sim signoff/cueban.toml rf_lowpower
---samples 0``, 02:45 UTC) the lowest S21 fell from 9.34 to 8.47 dB at ss_cold, still above the
-8 dB of lowpower_s21, and the worst noise figure rose from 4.19 to 4.36 dB at ss_hot. Project row
+--samples 0``, in a checkout of 5f2e90b at 02:54 UTC and on the legs of 166c22d at 02:44 UTC) the
+lowest S21 fell from 9.34 to 8.47 dB at ss_cold, still above the 8 dB of lowpower_s21, and the worst
+noise figure rose from 4.19 to 4.36 dB at ss_hot. Project row
 lowpower_power_mismatch holds the power over the 20 seeds of active_power_mismatch at 0.45 mW or
 less.

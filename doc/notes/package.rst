@@ -28,7 +28,7 @@ Failure
 
 The design of commit 5f9a09d, put in the package unchanged, fails S11, S22 and every stability row
 at every corner. Run: ``signoff sim signoff/cueban.toml rf --samples 0 --out build/before_rf`` in
-a checkout of 0665467 (the package level around that design), 2026-12-25 02:50 UTC.
+a checkout of 0665467 (the package level around that design), 2026-12-25, ended 02:48 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ every corner above 1.
 After
 -----
 
-Run: ``signoff sim signoff/cueban.toml rf --samples 0`` at commit 166c22d, 2026-12-25 02:51 UTC.
+Run: ``signoff sim signoff/cueban.toml rf --samples 0`` at commit 166c22d, 2026-12-25, ended 02:50 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -168,20 +168,19 @@ The sequencer's supply
 ----------------------
 
 With the package, each clock edge's supply current rings the bond loop. In a 3 us cut of the wakeup
-bench at tt (PD falling at 0.127 us, scratch decks run with ``signoff sim`` between 02:30 and 02:57 UTC, not kept),
-the chip's supply (VDD less VSS at the chip) swung up to 5.6 mV peak to peak in the 30 ns after an
-edge, and ngspice needed 4102 time points,
-against 1318 with the bonds shorted and 1089 with the sequencer on an ideal supply of its own. The
-wakeup bench at tt took 495 s against 43 s before the package.
+bench at tt (PD falling at 0.127 us, scratch decks run with ``signoff sim``, ended between 02:30 and
+02:53 UTC, not kept), the chip's supply (VDD less VSS at the chip) swung up to 5.6 mV peak to peak
+in the 30 ns after an edge, and ngspice needed 4102 time points, against 1318 with the bonds shorted
+and 1089 with the sequencer on an ideal supply of its own. The cut's transient analysis took 54 s,
+against 15 s with the bonds shorted.
 
 ``cueban_supply_filter`` now feeds the sequencer through 5 kohm of res_high_po with 2 pF of MIM on
-its side. Each edge draws its charge from that capacitor. In the same cut the chip's supply swung up to 57 uV
-after an edge, with 1614 time points. Trial values gave 96 uV and 1785 points (2 kohm and 2 pF)
-and 1568 points (5 kohm and 4 pF).
-At the plan's estimate of 0.7 uA for the sequencer, the resistor drops under 5 mV, and an edge's
-charge (the average current over 8 edges a microsecond) dips the sequencer's supply by about 40 mV,
-which its 4 MHz logic does not notice. Both are hand estimates. The 15 us wakeup bench then took 106 s at tt and 134 s
-at ff_cold (run d_w15 below).
+its side. Each edge draws its charge from that capacitor. In the same cut the chip's supply swung up
+to 57 uV after an edge, with 1614 time points. Trial values gave 96 uV and 1785 points (2 kohm and 2
+pF) and 1568 points (5 kohm and 4 pF). At the plan's estimate of 0.7 uA for the sequencer, the
+resistor drops under 5 mV, and an edge's charge (the average current over 8 edges a microsecond)
+dips the sequencer's supply by about 40 mV, which its 4 MHz logic does not notice. Both are hand
+estimates. The 15 us wakeup bench then took 106 s at tt and 134 s at ff_cold (run d_w15 below).
 
 Shorter wake-up runs
 --------------------
@@ -189,11 +188,11 @@ Shorter wake-up runs
 The wakeup, wakeup_lowpower, interrupt and modes benches used to wait a microsecond before PD fell,
 and the wake-up runs went on to 15 us. PD now falls after the first clock edge, at the same late
 phase, and the wake-up runs end 6.47 us after it, so the final values are the mean of 5.47 to 6.47
-us after PD falls. To check that this moves nothing, the wakeup bench with PD at 0.127 us was run for
-15 us at every corner (a scratch copy of the bench as ``d_w15``, ``signoff sim`` on 2026-12-25 at
-02:36 UTC), and its figures were taken with the run cut at 15, 8.1, 7.1, 6.6 and 5.6 us. Settling,
-READY's margin, VWELL and the active power agree to the printed digit between 15 and 6.6 us at
-every corner. The largest change, at 5.6 us, was 0.3 ns of settling at ss_hot.
+us after PD falls. To check that this moves nothing, the wakeup bench with PD at 0.127 us was run
+for 15 us at every corner (a scratch copy of the bench as ``d_w15``, ``signoff sim`` on 2026-12-25,
+ended 02:39 UTC), and its figures were taken with the run cut at 15, 8.1, 7.1, 6.6 and 5.6 us.
+Settling, READY's margin, VWELL and the active power agree to the printed digit between 15 and 6.6
+us at every corner. The largest change, at 5.6 us, was 0.3 ns of settling at ss_hot.
 
 The shorter run watches the macro awake for about 2.7 us after READY rather than 10 us, so a
 sequencer that resets itself late in a run (``doc/notes/ci_time.rst``) is seen in a shorter window.

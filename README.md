@@ -8,15 +8,15 @@ about 0.33 to 0.41 V. The lower threshold lets the stack run in moderate inversi
 supply. Two pins select a low-gain mode for strong signals and a low-power mode for short links.
 
 ```
-              VDD ──────────────────────────────────────┬──────────────────────────────┐
-                                                         │                  Ld 26.4 nH ║ Rsh 4 kohm
-  RFIN ── attenuator ──┤├ Cdc ── Lg 40 nH ── Rg ── G ──┬── M1 ── M2 (gate on VDD) ── D ──┤├ Cout ── RFOUT
+              VDD ──────────────────────────────────────┬───────────────────────────────┐
+                                                         │                   Ld 21.5 nH ║ Rsh 2.5 kohm
+  RFIN ── attenuator ──┤├ Cdc ── Lg 40 nH ── Rg ── G ──┬── M1 ── M2 (gate on VCAS) ── D ──┤├ Cout ── RFOUT
           14 dB T,                                 │   │   │ p-well on VWELL
           bypassed in high gain              Rbig  │  Cex  S ── Ls 1.1 nH ── VSS
                                          VG ─/\/\/─┘
 
   PD, CLK,               ─REF_EN────> reference ─IGB─> gate-bias replica ─> VG
-  LOW_GAIN, ─> sequencer ─POWER_SEL─>    (IGB halves in low power)
+  LOW_GAIN, ─> sequencer ─POWER_SEL─>    (IGB to 4/9 in low power)
   LOW_POWER              ─BIAS_EN──────────────── ─IBB─> body-bias generator ─> VWELL
                          ─GAIN_SEL──> attenuator
                          ─READY─> pin
@@ -31,12 +31,33 @@ a Q of 15 and sit outside the drawn cells. Rsh damps the cascode above the band 
 match over the corners (`doc/notes/output_match.rst`). Rg is M1's poly gate, which extraction does
 not give, carried as its equivalent at G (`doc/notes/gate_resistance.rst`).
 
+M2's gate sits on VCAS, fed from VDD through 2.5 kohm and held to S by 0.6 pF, so it follows M1's
+source rather than the chip's supply. The decoupling is 2 pF behind 30 ohm, which damps the supply
+bonds. The sequencer runs from VDD through 5 kohm with 2 pF of its own, so its clock edges stay off
+the amplifier's supply (`doc/notes/package.rst`).
+
+## Package
+
+Every figure in this README and in the datasheet is taken at the pins of one package model, which
+every bench wraps around the macro (`cueban_package` and `cueban_mount` in `ip/cueban.sp`):
+
+| Item | Model |
+|---|---|
+| RF pads (RFIN, LGA, G, S, D, RFOUT) | 100 fF each to the chip's VSS |
+| Supply bonds | VDD and VSS each through 1 nH in series with 0.1 ohm to the board |
+| Off-chip parts | Ld and the supply source on the board's supply, Ls and the 50 ohm ports on the board's ground, Lg between the LGA and G pads |
+
+Put into this package unchanged, the earlier design had S11 of -5.8 dB and K of 0.76 at tt, and K of
+0.66 at ff_hot. Cex, Cout, Ld and Rsh were retuned for the pads, and M2's gate feed and the
+decoupling were changed as above, so every row holds with the package. The before and after at tt and
+at the worst corners, with the runs that gave them, are in `doc/notes/package.rst`.
+
 ## Modes
 
 | Mode | LOW_GAIN | LOW_POWER | What changes |
 |---|---|---|---|
 | high gain | 0 | 0 | nothing, every row of the specification holds here |
-| low power | 0 | 1 | one of the reference's two IGB legs opens, so M1 runs at half its current |
+| low power | 0 | 1 | the larger of the reference's two IGB legs opens, so M1 runs at 4/9 of its current |
 | low gain | 1 | 0 | the attenuator's bypass switch opens and its T section takes about 14 dB |
 | low gain, low power | 1 | 1 | both, recorded in the datasheet and held by no row |
 
@@ -52,7 +73,8 @@ change (`doc/notes/sequencer_modes.rst`).
 The low-gain attenuator is its own drawn cell ahead of the core's DC block, so no switch can move
 VG or VWELL (`doc/notes/low_gain_mode.rst`). Its bypass switch has its gate and its isolated p-well
 fed through 40 kohm, so the channel floats at RF and costs high gain little. The low-power switch
-sits at the supply end of one IGB leg, and every other stack of the reference carries a held-on
+sits at the supply end of the larger IGB leg (20 of 36 units, `doc/notes/low_power_mismatch.rst`),
+and every other stack of the reference carries a held-on
 switch at the same current density, so the mirror ratios hold (`doc/notes/low_power_leg.rst`).
 The planted fault `tests/faults/power_switch_inverted.patch` drives that switch through an inverter,
 as if POWER_SEL were active low, and the row lowpower_analog_power, the analog macro's power at the
@@ -72,15 +94,16 @@ gdstk into `build/layout/cueban_core.gds`.
   p-well inside one deep n-well, with dummy fingers at every island end.
 - The deep n-well is tied to VDD through an n-well ring, and a substrate ring on VSS surrounds it.
 - M2 and the replica cascode sit beside the input array, in the substrate.
-- M2's gate strap reaches the met4 VDD trunk through a via stack and a met4 strap of its own
-  (`doc/notes/cascode_gate_feed.rst`).
+- M2's gate strap rises to the plate of Ccas, which sits beside the cascode with Rcas, and Ccas's
+  other plate reaches S on met3.
+- Cdec's two units sit behind Rdec, a 30 ohm strip of generic poly with met4 straps.
 - M1's gate fingers are contacted at both ends.
 - Rsh is one res_high_po segment beside the cascode, from D to the VDD trunk.
 - The npn replicas are the kit's fixed cell, placed by reference.
 - The divider and Rbig are serpentines of equal res_high_po segments, one per schematic instance.
 - The MIM capacitors are units of at most 30 um a side.
 
-The core is 98.7 um by 102.0 um, 10,065 um² as LVS reports it. Its p-well to deep n-well junction
+The core is 101.1 um by 102.0 um, 10,310 um² as drawn. Its p-well to deep n-well junction
 is not extracted by Magic, so `cueban_analog` carries it as the kit's pw2dn diode with the drawn
 well's 272.5 um² and 71.5 um of edge (`doc/notes/pw2dn_leak.rst`).
 
