@@ -206,6 +206,8 @@ def test_sources_name_blocks_in_a_fixed_order():
     assert datasheet.source_text("iref schematic, core extracted, coil schematic, sequencer generated") == (
         "extracted core, schematic reference, generated sequencer")
     assert datasheet.source_text("sequencer generated") == "generated sequencer"
+    assert datasheet.source_text("supply_filter schematic, sequencer generated, iref schematic") == (
+        "schematic reference, schematic supply filter, generated sequencer")
     assert datasheet.source_text("no block") == "no block"
 
 
@@ -385,7 +387,8 @@ def test_script_writes_every_table_and_plot(made_up_run):
     assert "-12.24 (ss_cold)" in rows["S11"][0] and "-11.76 (ss_hot)" in rows["S11"][0]
     assert "2.45 (ss_cold)" in rows["Settling after PD falls"][0]
     assert "at most 1 at tt" in rows["Active power"][0]
-    assert "extracted core, extracted attenuator, schematic reference, generated sequencer" in rows["Active power"][0]
+    assert ("extracted core, extracted attenuator, schematic reference, schematic supply filter, generated sequencer"
+            in rows["Active power"][0])
     assert mismatch.split()[1:4] == ["3", "16.90", "17.40"]
     assert "core ``cueban_core`` is 98.7 um wide and 102.0 um high" in " ".join(text.split())
     assert "attenuator ``cueban_attenuator`` is 49.6 um wide and 62.0 um high" in " ".join(text.split())
