@@ -53,3 +53,7 @@ lowest S21 fell from 9.34 to 8.47 dB at ss_cold, still above the 8 dB of lowpowe
 noise figure rose from 4.19 to 4.36 dB at ss_hot. Project row
 lowpower_power_mismatch holds the power over the 20 seeds of active_power_mismatch at 0.45 mW or
 less.
+
+Over mismatch at ss_cold the lower current shows. In ``doc/mismatch.rst`` 5 of the 40 seeds of
+rf_lowpower at ss_cold fall below 8 dB of S21, the lowest at 7.19 dB. No row holds low-power S21
+over mismatch, and the miss stands in ``signoff/pending``.
