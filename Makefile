@@ -115,8 +115,8 @@ datasheet: setup
 	    $(if $(RUN_ENDED),--ended "$(RUN_ENDED)")
 
 # CORNER RECORDS
-CROSSING_BENCHES := rf rf_lowpower rf_lowgain bodybias startup sleep wakeup sequencer
-MISMATCH_BENCHES := rf wakeup
+CROSSING_BENCHES := rf rf_lowpower rf_lowgain bodybias startup sleep wakeup wakeup_lowpower sequencer
+MISMATCH_BENCHES := rf rf_lowpower rf_lowgain wakeup
 SAMPLES_TT ?= 200
 SAMPLES_SS ?= 40
 SIM_JOBS ?= 2
