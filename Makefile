@@ -42,6 +42,17 @@ sequencer: $(SEQUENCER)/cueban_sequencer.sp
 $(SEQUENCER)/cueban_sequencer.sp: $(FLOW)/cueban_sequencer.json scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py $< $@
 
+# SEQUENCER LOADS
+# The loads bench holds no row, so signoff run leaves it out. It rewrites flow/loads.sdc and benches/sequencer_loads.sp,
+# which are committed, so that the flow and CI need no simulation of the macro.
+LOADS := build/signoff/cueban.sim.loads
+
+.PHONY: loads
+
+loads: setup layout
+	signoff sim signoff/cueban.toml loads --samples 0 -j $(SIM_JOBS) --out $(LOADS)
+	python scripts/sequencer_loads.py write $(LOADS)
+
 # LAYOUT
 LAYOUT := build/layout
 

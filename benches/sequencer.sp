@@ -27,35 +27,9 @@ Rlow_gain low_gain_src low_gain 100
 Vlow_power low_power_src 0 pwl(0 0 4.4u 0 4.401u {vdd})
 Rlow_power low_power_src low_power 100
 
-* REF_EN LOAD
-* The reference's enable inverter, its clamp pfet and its start-up nfet, as in the macro.
-XMEP enb ref_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26    ; enable inverter, as in the reference
-XMEN enb ref_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42         ; as in the reference
-XMCN 0 enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; clamp nfet on the inverter, gate load only
-XMCP vdd ref_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; clamp pfet, gate load only
-XMSE 0 ref_en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58               ; start-up enable, gate load only
-Cref ref_en 0 20f    ; wire across the reference
-
-* BIAS_EN LOAD
-* The core's two minimum inverters, one at the gate clamp and one at the well clamp.
-XMPG bias_g bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
-XMNG bias_g bias_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; minimum inverter
-XMPW bias_w bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
-XMNW bias_w bias_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; minimum inverter
-Cbias_g bias_g 0 2f    ; gate of the 2 um clamp
-Cbias_w bias_w 0 1f    ; gate of the 1 um clamp
-Cbias bias_en 0 30f    ; wire into the core
-
-* GAIN_SEL LOAD
-XMPA gain_b gain_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26    ; minimum inverter
-XMNA gain_b gain_sel 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; minimum inverter
-Cgain gain_sel 0 30f    ; wire to the attenuator
-
-* POWER_SEL LOAD
-Cpower power_sel 0 70f    ; gate of the leg switch and its wire
-
-* READY LOAD
-Cready ready 0 50f    ; pin and its wire
+* LOADS
+* Real gates and wiring that add up to the macro's load on each output (make loads).
+.include benches/sequencer_loads.sp
 
 * A truncation tolerance of 1. The default of 7 crosses a flop's D transition in steps of about
 * 1.5 ns, so that a closed latch node can flip; 3 and 2 still reset the sequencer while awake in

@@ -22,9 +22,7 @@ set_false_path -hold -from [get_ports {LOW_GAIN LOW_POWER}]
 
 # OUTPUTS
 # The outputs drive analog blocks that have no clock, so they get a bound from the clock pin.
-set_load 0.03 [get_ports REF_EN]
-set_load 0.04 [get_ports BIAS_EN]
-set_load 0.03 [get_ports GAIN_SEL]
-set_load 0.07 [get_ports POWER_SEL]
-set_load 0.05 [get_ports READY]
+# The loads come from make loads. The flow reads a copy of this file from its results folder, so the path is the
+# project's.
+source flow/loads.sdc
 set_max_delay 10 -to [get_ports {REF_EN BIAS_EN GAIN_SEL POWER_SEL READY}]
