@@ -6,7 +6,7 @@ from measure import MeasureError
 from measure.corners import worst_corner
 from measure.noise import noise_figure_db
 from measure.records import sample_figures
-from measure.sequencer import clock_grid, wakeup_windows
+from measure.sequencer import MODES, clock_grid, wakeup_windows
 from measure.settling import crossings
 from measure.spice import read_wrdata
 
@@ -51,8 +51,22 @@ def run_figures(folder, names):
 
 
 # SEQUENCER LATENCY
+def edge_after(after, at, name, start):
+    edge = int(np.count_nonzero(after < at))
+    if edge == 0:
+        raise MeasureError(f"{name} moves before the first rising clock edge after PD falls at {start * 1e6:.6g} us")
+    return edge, float(at - after[edge - 1])
+
+
+def level_changes(time, signal, level, start, stop):
+    changes = [(at, rising) for rising in (True, False) for at in crossings(time, signal, level, rising=rising)
+               if start < at < stop]
+    return sorted(changes)
+
+
 def sequencer_latency(table, outputs):
-    """Each wake-up's PD phase and, for each output, the rising clock edge after PD's fall on which it rises."""
+    """Each wake-up's PD phase, its mode pin changes, and each output's changes of level with the rising clock edge
+    after PD's fall that each follows."""
     time = table["time"]
     level, edges, period = clock_grid(table)
 
@@ -63,27 +77,27 @@ def sequencer_latency(table, outputs):
             raise MeasureError(f"PD falls at {start * 1e6:.6g} us without a rising clock edge on either side")
         steps = {}
         for name in outputs:
-            signal = table[name]
-            if np.interp(start, time, signal) > level:
+            if np.interp(start, time, table[name]) > level:
                 raise MeasureError(f"{name} is already high when PD falls at {start * 1e6:.6g} us")
-            rises = crossings(time, signal, level, rising=True)
-            rises = rises[(rises > start) & (rises < stop)]
-            if rises.size == 0:
-                steps[name] = None
-                continue
-            if rises.size > 1 or np.interp(stop, time, signal) <= level:
-                raise MeasureError(f"{name} does not rise once and stay high in the wake-up from "
-                                   f"{start * 1e6:.6g} us")
-            edge = int(np.count_nonzero(after < rises[0]))
-            if edge == 0:
-                raise MeasureError(f"{name} rises before the first rising clock edge after PD falls at "
-                                   f"{start * 1e6:.6g} us")
-            # A delay of more than half a period could as well belong to the next edge.
-            delay = rises[0] - after[edge - 1]
-            if delay > period / 2:
-                raise MeasureError(f"{name} rises {delay / period:.2f} periods after edge {edge}, so its edge is "
-                                   f"not clear")
-            steps[name] = {"edge": edge, "delay": float(delay), "since_pd": float(rises[0] - start)}
+            steps[name] = []
+            for at, rising in level_changes(time, table[name], level, start, stop):
+                edge, delay = edge_after(after, at, name, start)
+                # A delay of more than half a period could as well belong to the next edge.
+                if delay > period / 2:
+                    raise MeasureError(f"{name} moves {delay / period:.2f} periods after edge {edge}, so its edge is "
+                                       f"not clear")
+                if steps[name] and steps[name][-1]["edge"] == edge:
+                    raise MeasureError(f"{name} moves more than once after edge {edge} in the wake-up from "
+                                       f"{start * 1e6:.6g} us")
+                steps[name].append({"edge": edge, "delay": delay, "since_pd": float(at - start), "rising": rising,
+                                    "at": float(at)})
+        pins = {}
+        for pin in MODES.values():
+            pins[pin] = []
+            for at, rising in level_changes(time, table[pin], level, start, stop):
+                edge = int(np.count_nonzero(after < at))
+                delay = at - (after[edge - 1] if edge else start)
+                pins[pin].append({"edge": edge, "delay": float(delay), "rising": rising, "at": float(at)})
         wakeups.append({"start": float(start), "after_edge": float(start - before[-1]),
-                        "before_edge": float(after[0] - start), "steps": steps})
+                        "before_edge": float(after[0] - start), "steps": steps, "pins": pins})
     return wakeups

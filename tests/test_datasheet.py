@@ -224,37 +224,48 @@ def test_latency_gives_each_output_its_edge_and_delay(tmp_path):
     assert late["after_edge"] == pytest.approx(0.5e-9, abs=1e-12)
     assert late["before_edge"] == pytest.approx(249.5e-9, abs=1e-12)
     assert early["before_edge"] == pytest.approx(10.5e-9, abs=1e-12)
-    edges = {"v(ref_en)": 2, "v(bias_en)": 4, "v(ready)": 15, "v(gain_sel)": 4, "v(power_sel)": 4}
-    for wakeup in (late, early):
-        for name, step in wakeup["steps"].items():
-            if wakeup is late and name == "v(power_sel)":
-                assert step is None
-                continue
-            assert step["edge"] == edges[name]
-            assert step["delay"] == pytest.approx(DELAYS[name], abs=1e-12)
-    assert late["steps"]["v(ready)"]["since_pd"] == pytest.approx(14 * PERIOD + 249.5e-9 + 3.5e-9, abs=1e-12)
-    assert early["steps"]["v(ready)"]["since_pd"] == pytest.approx(14 * PERIOD + 10.5e-9 + 3.5e-9, abs=1e-12)
+    edges = {"v(ref_en)": [2], "v(bias_en)": [4], "v(ready)": [15], "v(gain_sel)": [4], "v(power_sel)": [4]}
+    # LOW_POWER rises in the late-phase wake-up once READY is high
+    reloads = {"v(ready)": [15, 18, 29], "v(power_sel)": [18]}
+    for wakeup, expected in ((late, edges | reloads), (early, edges)):
+        for name, steps in wakeup["steps"].items():
+            assert [step["edge"] for step in steps] == expected[name]
+            assert [step["rising"] for step in steps] == [index % 2 == 0 for index in range(len(steps))]
+            for step in steps:
+                assert step["delay"] == pytest.approx(DELAYS[name], abs=1e-12)
+    assert late["steps"]["v(ready)"][0]["since_pd"] == pytest.approx(14 * PERIOD + 249.5e-9 + 3.5e-9, abs=1e-12)
+    assert early["steps"]["v(ready)"][0]["since_pd"] == pytest.approx(14 * PERIOD + 10.5e-9 + 3.5e-9, abs=1e-12)
+    change = late["pins"]["v(low_power)"]
+    assert [(step["edge"], step["rising"]) for step in change] == [(15, True)]
+    assert change[0]["delay"] == pytest.approx(124.5e-9, abs=1e-12)
+    assert early["pins"] == {"v(low_gain)": [], "v(low_power)": []}
 
 
 @pytest.mark.parametrize("wake", [0, 1])
 def test_latency_reads_a_step_one_edge_late(tmp_path, wake):
     found = bench_latency(tmp_path, moves={(wake, "v(ready)"): 1, (1 - wake, "v(ref_en)"): -1})
-    assert [wakeup["steps"]["v(ready)"]["edge"] for wakeup in found] == [16 if index == wake else 15
-                                                                          for index in (0, 1)]
-    assert [wakeup["steps"]["v(ref_en)"]["edge"] for wakeup in found] == [2 if index == wake else 1
-                                                                           for index in (0, 1)]
+    assert [wakeup["steps"]["v(ready)"][0]["edge"] for wakeup in found] == [16 if index == wake else 15
+                                                                             for index in (0, 1)]
+    assert [wakeup["steps"]["v(ref_en)"][0]["edge"] for wakeup in found] == [2 if index == wake else 1
+                                                                              for index in (0, 1)]
+
+
+def test_latency_reads_the_reload_one_edge_late(tmp_path):
+    late, _ = bench_latency(tmp_path, moves={(0, "v(ready)", 2): 1, (0, "v(power_sel)"): 1})
+    assert [step["edge"] for step in late["steps"]["v(ready)"]] == [15, 18, 30]
+    assert [step["edge"] for step in late["steps"]["v(power_sel)"]] == [19]
 
 
 def test_latency_in_half_periods_of_a_faster_clock(tmp_path):
     table = sequencer_waveforms(falls=BENCH_FALLS, pins=BENCH_PINS, stop=BENCH_STOP, wake=BENCH_WAKE, period=125e-9)
     path = write_table(tmp_path / "sequencer.txt", table, ["time", *SEQUENCER_COLUMNS])
     late, _ = sequencer_latency(read_wrdata(path, SEQUENCER_COLUMNS, scale="time"), OUTPUTS)
-    assert late["steps"]["v(ready)"]["since_pd"] == pytest.approx(14 * 125e-9 + 124.5e-9 + 3.5e-9, abs=1e-12)
+    assert late["steps"]["v(ready)"][0]["since_pd"] == pytest.approx(14 * 125e-9 + 124.5e-9 + 3.5e-9, abs=1e-12)
 
 
 @pytest.mark.parametrize("changes, words", [
     ({"stuck": ["v(bias_en)"]}, "v\\(bias_en\\) is already high"),
-    ({"drops": [(1, "v(ready)", 10e-9, 20e-9)]}, "does not rise once and stay high"),
+    ({"drops": [(1, "v(ready)", 10e-9, 20e-9)]}, "moves more than once after edge 15"),
     ({"delays": DELAYS | {"v(gain_sel)": 0.6 * PERIOD}}, "0.60 periods after edge 4"),
     ({"moves": {(0, "v(ref_en)"): -1}, "delays": DELAYS | {"v(ref_en)": -100e-9}},
      "before the first rising clock edge"),
@@ -266,7 +277,7 @@ def test_latency_of_a_garbled_run_fails(tmp_path, changes, words):
 
 def test_latency_without_the_end_of_a_wakeup_fails(tmp_path):
     table = sequencer_waveforms(falls=BENCH_FALLS, pins=BENCH_PINS, stop=BENCH_STOP, wake=BENCH_WAKE)
-    inside = table["time"] < 8.0e-6
+    inside = table["time"] < 10.0e-6
     cut = {name: values[inside] for name, values in table.items()}
     with pytest.raises(MeasureError, match="never rises again"):
         sequencer_latency(cut, OUTPUTS)
@@ -332,7 +343,8 @@ def recorded_runs(vccs, folder, **changes):
     write_bench(both, "rf_both", RECORDED["rf_both"], vccs)
     latency = folder / "latency"
     write_bench(latency, "sequencer", {"worst_offset": 0.136, "wrong_wakeups": 0, "wakeups": 2}, vccs, ["ss_cold"])
-    table = sequencer_waveforms(falls=BENCH_FALLS, pins=BENCH_PINS, stop=BENCH_STOP, wake=BENCH_WAKE, **changes)
+    table = sequencer_waveforms(**{"falls": BENCH_FALLS, "pins": BENCH_PINS, "stop": BENCH_STOP, "wake": BENCH_WAKE}
+                                | changes)
     write_table(latency / "spec" / "sequencer" / "ss_cold" / "sequencer.txt", table, ["time", *SEQUENCER_COLUMNS])
     for run in (both, latency):
         (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
@@ -421,11 +433,14 @@ def test_script_takes_in_the_recorded_runs(made_up_run, vccs, tmp_path):
                if line.startswith(("REF_EN ", "BIAS_EN ", "READY ", "GAIN_SEL ", "POWER_SEL "))}
     assert latency == {"REF_EN": ["2", "2.5", "2", "2.5"], "BIAS_EN": ["4", "2.8", "4", "2.8"],
                        "READY": ["15", "3.5", "15", "3.5"], "GAIN_SEL": ["4", "2.9", "4", "2.9"],
-                       "POWER_SEL": ["stays", "low", "4", "3.2"]}
+                       "POWER_SEL": ["18", "3.2", "4", "3.2"]}
     assert "late-phase wake-up PD falls 0.5 ns after a rising clock edge" in words
     assert "early-phase wake-up PD falls 10.5 ns before one" in words
-    assert "READY rises on rising edge 15 after PD falls in both wake-ups, 3.75 us after" in words
-    assert "POWER_SEL stays low in the late-phase wake-up, in which LOW_POWER is low" in words
+    assert "READY first rises on rising edge 15 after PD falls in both wake-ups, 3.75 us after" in words
+    assert ("In the late-phase wake-up LOW_POWER rises 124.5 ns after rising edge 15, and POWER_SEL follows on edge 18, "
+            "3.2 ns after it. READY falls on edge 18, 3.5 ns after it and rises on edge 29, 3.5 ns after it, 3.38 us "
+            "after LOW_POWER rose.") in words
+    assert "stays low" not in words
     assert f"sequencer in ``{tmp_path / 'latency'}``" in words and "at ss_cold (1.0 V, 0 C)" in words
 
 
@@ -435,8 +450,29 @@ def test_script_names_each_ready_edge_when_they_differ(made_up_run, vccs, tmp_pa
     result = generate(run, doc, *recorded_runs(vccs, tmp_path, moves={(wake, "v(ready)"): 1}))
     assert result.returncode == 0, result.stderr
     late, early = (16, 15) if wake == 0 else (15, 16)
-    assert (f"READY rises on rising edge {late} in the late-phase wake-up and {early} in the early-phase "
+    assert (f"READY first rises on rising edge {late} in the late-phase wake-up and {early} in the early-phase "
             f"wake-up") in " ".join(doc.read_text().split())
+
+
+def test_script_names_a_mode_output_that_stays_low_with_its_pin(made_up_run, vccs, tmp_path):
+    run, doc = made_up_run
+    result = generate(run, doc, *recorded_runs(vccs, tmp_path, pins=BENCH_PINS | {"v(low_power)": 20e-6}))
+    assert result.returncode == 0, result.stderr
+    words = " ".join(doc.read_text().split())
+    assert ("POWER_SEL stays low in the late-phase wake-up, in which LOW_POWER is low. POWER_SEL stays low in the "
+            "early-phase wake-up, in which LOW_POWER is low.") in words
+    assert "follows on edge" not in words
+
+
+@pytest.mark.parametrize("shift, words", [(None, "POWER_SEL stays low in the late-phase wake-up"),
+                                          (-14, "POWER_SEL does not follow LOW_POWER in the late-phase wake-up")])
+def test_script_fails_on_a_mode_output_that_does_not_follow_its_pin(made_up_run, vccs, tmp_path, shift, words):
+    # POWER_SEL never rises, or rises with BIAS_EN before LOW_POWER does
+    run, doc = made_up_run
+    before = doc.read_text()
+    result = generate(run, doc, *recorded_runs(vccs, tmp_path, moves={(0, "v(power_sel)"): shift}))
+    assert result.returncode != 0 and words in result.stderr
+    assert doc.read_text() == before
 
 
 def test_script_fails_on_a_mode_output_that_stays_low_with_its_pin_high(made_up_run, vccs, tmp_path):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.sequencer import COLUMNS, MODE_STEP, MODES, STEPS, sequencer_figures
+from measure.sequencer import COLUMNS, MODES, sequencer_figures
 from measure.spice import read_wrdata
 from tables import run_post, write_table
 
@@ -13,12 +13,18 @@ FIRST_EDGE = 125e-9
 WAKE = 4.1e-6
 FALLS = (1.126e-6, 5.687e-6, 10.251e-6)
 STOP = 15e-6
-BENCH_STOP = 8.5e-6  # s, the bench's run
-BENCH_WAKE = (4.1e-6, 3.86e-6)  # s, the bench's two wake-ups
-BENCH_FALLS = (0.126e-6, 4.615e-6)  # s, the bench's PD falls
-BENCH_PINS = {"v(low_gain)": 0.05e-6, "v(low_power)": 4.4e-6}  # s, the bench's pin rises
+BENCH_STOP = 12e-6  # s, the bench's run
+BENCH_WAKE = (7.6e-6, 3.86e-6)  # s, the bench's two wake-ups
+BENCH_FALLS = (0.126e-6, 8.115e-6)  # s, the bench's PD falls
+BENCH_PINS = {"v(low_gain)": 0.05e-6, "v(low_power)": 4.0e-6}  # s, the bench's pin rises
 DELAYS = {"v(ref_en)": 2.5e-9, "v(bias_en)": 2.8e-9, "v(ready)": 3.5e-9, "v(gain_sel)": 2.9e-9, "v(power_sel)": 3.2e-9}
 PIN_RISES = {"v(low_gain)": 0.5e-6, "v(low_power)": 5.5e-6}  # s, both while PD is high
+
+# Rising edges after PD falls, as the README gives them
+STEPS = {"v(ref_en)": 2, "v(bias_en)": 4, "v(ready)": 15}
+MODE_STEP = 4
+LOAD_EDGE = 3  # a pin change while awake is loaded on the third edge after it
+RELOAD = 11  # READY rises this many edges after the last load
 
 
 def ramps(time, changes, start_high=False):
@@ -34,13 +40,32 @@ def clock_edges(stop=STOP, period=PERIOD):
     return FIRST_EDGE + period * np.arange(int((stop - FIRST_EDGE) / period) + 1)
 
 
+def planned_steps(index, fall, rise, crossings, pins, raised):
+    # (edge, rising) of each output in one wake-up
+    steps = {name: [(count, True)] for name, count in STEPS.items()}
+    for output, pin in MODES.items():
+        if pins[pin] < fall:
+            steps[output] = [(MODE_STEP, True)]
+        elif pins[pin] < rise:
+            load = max(int(np.count_nonzero(crossings < pins[pin])) + LOAD_EDGE, MODE_STEP)
+            steps[output] = [(load, True)]
+            if load > STEPS["v(ready)"]:
+                steps["v(ready)"] = [(STEPS["v(ready)"], True), (load, False), (load + RELOAD, True)]
+            elif load > MODE_STEP:
+                steps["v(ready)"] = [(max(STEPS["v(ready)"], load + RELOAD), True)]
+        else:
+            steps[output] = [(raised[index, output], True)] if (index, output) in raised else []
+    return steps
+
+
 def waveforms(falls=FALLS, delays=DELAYS, moves=None, drops=None, stuck=(), raised=None, pins=PIN_RISES, stop=STOP,
               period=PERIOD, wake=WAKE):
-    # moves shifts a step by whole edges, {(wake-up, name): edges}, and None there removes the step. drops holds
-    # (wake-up, name, seconds after the step, seconds low) for an output that falls and comes back. An output in
-    # stuck is high from the start until the first wake-up ends. raised, {(wake-up, name): edge}, raises a mode
-    # output whose pin is low. pins gives the time at which each mode pin rises and stays high. wake is the
-    # length of every wake-up or a tuple of one for each.
+    # moves shifts an output's steps by whole edges, {(wake-up, name): edges} for all of them or
+    # {(wake-up, name, step): edges} for one, and None there removes the step. drops holds (wake-up, name, seconds
+    # after the first step, seconds low) for an output that falls and comes back. An output in stuck is high from
+    # the start until the first wake-up ends. raised, {(wake-up, name): edge}, raises a mode output whose pin is low.
+    # pins gives the time at which each mode pin crosses half VDD rising and stays high, and a pin that rises inside a
+    # wake-up is loaded there. wake is the length of every wake-up or a tuple of one for each.
     moves = moves or {}
     drops = drops or []
     raised = raised or {}
@@ -52,22 +77,21 @@ def waveforms(falls=FALLS, delays=DELAYS, moves=None, drops=None, stuck=(), rais
         rise = fall + (wake[index] if isinstance(wake, tuple) else wake)
         changes["v(pd)"] += [(fall - EDGE / 2, False), (rise - EDGE / 2, True)]
         after = rises[rises + EDGE / 2 > fall]
-        steps = dict(STEPS)
-        for output, pin in MODES.items():
-            if pins[pin] < fall:
-                steps[output] = MODE_STEP
-            elif (index, output) in raised:
-                steps[output] = raised[index, output]
-        for name, count in steps.items():
-            shift = moves.get((index, name), 0)
-            if shift is None:
-                continue
-            crossing = after[count - 1 + shift] + EDGE / 2 + delays[name]
-            start = 0.0 if index == 0 and name in stuck else crossing - EDGE / 2
-            changes[name] += [(start, True), (rise + 1e-9, False)]
-            for wake_index, dropped, later, low in drops:
-                if (wake_index, dropped) == (index, name):
-                    changes[name] += [(start + later, False), (start + later + low, True)]
+        for name, steps in planned_steps(index, fall, rise, after + EDGE / 2, pins, raised).items():
+            high = False
+            for number, (count, rising) in enumerate(steps):
+                shift = moves.get((index, name, number), moves.get((index, name), 0))
+                if shift is None:
+                    continue
+                crossing = after[count - 1 + shift] + EDGE / 2 + delays[name]
+                start = 0.0 if index == 0 and number == 0 and name in stuck else crossing - EDGE / 2
+                changes[name].append((start, rising))
+                high = rising
+                for wake_index, dropped, later, low in drops:
+                    if (wake_index, dropped) == (index, name) and number == 0:
+                        changes[name] += [(start + later, False), (start + later + low, True)]
+            if high:
+                changes[name].append((rise + 1e-9, False))
 
     points = [np.linspace(0, stop, 2001)] + breaks
     for name in changes:
@@ -80,6 +104,10 @@ def waveforms(falls=FALLS, delays=DELAYS, moves=None, drops=None, stuck=(), rais
     for name in [*STEPS, *MODES, *MODES.values()]:
         table[name] = ramps(time, changes[name])
     return table
+
+
+def bench_waveforms(**changes):
+    return waveforms(**{"falls": BENCH_FALLS, "pins": BENCH_PINS, "stop": BENCH_STOP, "wake": BENCH_WAKE} | changes)
 
 
 def write(folder, table, names=("time", *COLUMNS)):
@@ -204,6 +232,64 @@ def test_worst_mode_output_is_the_same_in_either_order(tmp_path, order):
     assert found["wrong_wakeups"] == 2
 
 
+# MODE CHANGE WHILE AWAKE
+def bench_measured(folder, **changes):
+    return sequencer_figures(read_wrdata(write(folder, bench_waveforms(**changes)), COLUMNS, scale="time"))
+
+
+def bench_edge(wake_index, count):
+    edges = clock_edges(BENCH_STOP) + EDGE / 2
+    return edges[edges > BENCH_FALLS[wake_index]][count - 1]
+
+
+def test_reload_while_awake_gives_the_slowest_output_delay(tmp_path):
+    table = bench_waveforms()
+    found = sequencer_figures(read_wrdata(write(tmp_path, table), COLUMNS, scale="time"))
+    assert found == pytest.approx({"worst_offset": 3.5e-9 / PERIOD, "wrong_wakeups": 0, "wakeups": 2}, abs=1e-4)
+
+    # the input holds the reload: READY high from edge 15, low from edge 18 and high again from edge 29
+    ready = np.interp([bench_edge(0, count) + 10e-9 for count in (15, 18, 29)], table["time"], table["v(ready)"])
+    assert list(ready > VDD / 2) == [True, False, True]
+    power = np.interp([bench_edge(0, count) + 10e-9 for count in (17, 18)], table["time"], table["v(power_sel)"])
+    assert list(power > VDD / 2) == [False, True]
+
+
+@pytest.mark.parametrize("moves, offset", [
+    ({(0, "v(power_sel)"): 1}, 1 + 3.2e-9 / PERIOD),  # loaded an edge late
+    ({(0, "v(power_sel)"): -1}, 1 - 3.2e-9 / PERIOD),  # loaded an edge early
+    ({(0, "v(ready)", 2): 1}, 1 + 3.5e-9 / PERIOD),  # READY back an edge late
+    ({(0, "v(ready)", 2): -1}, 1 - 3.5e-9 / PERIOD),  # READY back an edge early
+    ({(0, "v(ready)", 1): -1}, 1 - 3.5e-9 / PERIOD),  # READY falls an edge before the load
+    ({(0, "v(ready)", 1): None, (0, "v(ready)", 2): None}, 5.5),  # READY stays high through the load
+])
+def test_reload_at_a_wrong_edge_reads_about_one_period_or_more(tmp_path, moves, offset):
+    found = bench_measured(tmp_path, moves=moves)
+    assert found["worst_offset"] == pytest.approx(offset, abs=1e-4)
+    assert found["wrong_wakeups"] == 1
+
+
+def test_other_output_moving_at_the_reload_reads_far(tmp_path):
+    # GAIN_SEL dropped for a period at the load, fourteen edges after its own step
+    found = bench_measured(tmp_path, drops=[(0, "v(gain_sel)", 14 * PERIOD, PERIOD)])
+    assert found["worst_offset"] == pytest.approx(15 + 2.9e-9 / PERIOD, abs=1e-4)
+    assert found["wrong_wakeups"] == 1
+
+
+def test_reload_needs_no_pin_rise_to_be_missed(tmp_path):
+    # LOW_POWER held low: POWER_SEL and READY stepping as if it had risen read as early
+    found = bench_measured(tmp_path, pins=BENCH_PINS | {"v(low_power)": 20e-6},
+                           raised={(0, "v(power_sel)"): 18})
+    risen = bench_edge(0, 18) + 3.2e-9
+    assert found["worst_offset"] == pytest.approx((BENCH_FALLS[0] + BENCH_WAKE[0] - risen) / PERIOD, abs=1e-4)
+
+
+@pytest.mark.parametrize("ready, power, offset", [(-1, 1, 1 + 3.2e-9 / PERIOD), (1, -1, 1 + 3.5e-9 / PERIOD)])
+def test_worst_reload_step_is_the_same_in_either_order(tmp_path, ready, power, offset):
+    found = bench_measured(tmp_path, moves={(0, "v(ready)", 2): ready, (0, "v(power_sel)"): power})
+    assert found["worst_offset"] == pytest.approx(offset, abs=1e-4)
+    assert found["wrong_wakeups"] == 1
+
+
 # BROKEN INPUT
 @pytest.mark.parametrize("spoil, words", [
     (lambda table: table.update({"v(pd)": np.full_like(table["time"], VDD)}), "PD never falls"),
@@ -220,9 +306,10 @@ def test_broken_run_fails(tmp_path, spoil, words):
         sequencer_figures(read_wrdata(write(tmp_path, table), COLUMNS, scale="time"))
 
 
-def test_mode_pin_moving_inside_a_wakeup_fails(tmp_path):
-    with pytest.raises(MeasureError, match="inside the wake-up"):
-        measured(tmp_path, pins=PIN_RISES | {"v(low_power)": 3e-6})
+def test_mode_pin_changing_near_a_rising_edge_fails(tmp_path):
+    near = intended_edge(0, 9) + 3e-9
+    with pytest.raises(MeasureError, match="within 5 ns of a rising edge"):
+        measured(tmp_path, pins=PIN_RISES | {"v(low_power)": near})
 
 
 def test_wakeup_too_short_for_ready_fails(tmp_path):
@@ -252,6 +339,7 @@ def test_sequencer_post_fails_on_a_run_stopped_short(tmp_path):
     lambda path: path.write_text(path.read_text().replace("e-0", "e-O", 1)),
     lambda path: path.write_text(path.read_text().replace("v(bias_en)", "v(bias)")),
     lambda path: path.write_text(path.read_text().replace("v(power_sel)", "v(power)")),
+    lambda path: path.write_text(path.read_text().replace("v(low_power)", "v(power_pin)")),
 ])
 def test_sequencer_post_fails_on_bad_input(tmp_path, spoil):
     spoil(write(tmp_path, waveforms(falls=BENCH_FALLS, pins=BENCH_PINS, stop=BENCH_STOP, wake=BENCH_WAKE)))
