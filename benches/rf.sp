@@ -3,7 +3,7 @@ Cueban small-signal S-parameters from 0.1 to 20 GHz and noise from 0.8 to 2.0 GH
 
 * The sequencer holds REF_EN and BIAS_EN at VDD once READY is high, and has no part in a
 * small-signal run, so the analog macro is biased with both enables on its supply.
-Xdut vdd 0 rfin rfout vdd vdd gain_sel power_sel cueban_analog
+Xdut vdd 0 rfin rfout vdd vdd gain_sel power_sel cueban_analog_board
 Vdd vdd 0 {vdd}
 Vgain gain_sel 0 0
 Vpower power_sel 0 0
@@ -18,10 +18,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The analog macro's supply power, without the sequencer's clock power of about 1 uW.
+* The analog macro's supply power, without the sequencer's clock power of about 1 uW, and the
+* input device's well bias.
 op
 let power_mw = -v(vdd)*i(vdd)*1000
-print power_mw
+let vwell_v = v(xdut.xchip.vwell)
+print power_mw vwell_v
 
 * 200 points from 0.1 to 20 GHz put one at 1.4 GHz and one at 10 GHz.
 sp lin 200 0.1e9 20e9
