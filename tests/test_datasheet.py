@@ -226,8 +226,8 @@ def test_latency_gives_each_output_its_edge_and_delay(tmp_path):
     assert late["before_edge"] == pytest.approx(249.5e-9, abs=1e-12)
     assert early["before_edge"] == pytest.approx(10.5e-9, abs=1e-12)
     edges = {"v(ref_en)": [2], "v(bias_en)": [4], "v(ready)": [15], "v(gain_sel)": [4], "v(power_sel)": [4]}
-    # LOW_POWER rises in the late-phase wake-up once READY is high
-    reloads = {"v(ready)": [15, 18, 29], "v(power_sel)": [18]}
+    # LOW_POWER rises in the late-phase wake-up just before READY
+    reloads = {"v(ready)": [15, 17, 28], "v(power_sel)": [17]}
     for wakeup, expected in ((late, edges | reloads), (early, edges)):
         for name, steps in wakeup["steps"].items():
             assert [step["edge"] for step in steps] == expected[name]
@@ -237,7 +237,7 @@ def test_latency_gives_each_output_its_edge_and_delay(tmp_path):
     assert late["steps"]["v(ready)"][0]["since_pd"] == pytest.approx(14 * PERIOD + 249.5e-9 + 3.5e-9, abs=1e-12)
     assert early["steps"]["v(ready)"][0]["since_pd"] == pytest.approx(14 * PERIOD + 10.5e-9 + 3.5e-9, abs=1e-12)
     change = late["pins"]["v(low_power)"]
-    assert [(step["edge"], step["rising"]) for step in change] == [(15, True)]
+    assert [(step["edge"], step["rising"]) for step in change] == [(14, True)]
     assert change[0]["delay"] == pytest.approx(124.5e-9, abs=1e-12)
     assert early["pins"] == {"v(low_gain)": [], "v(low_power)": []}
 
@@ -253,8 +253,8 @@ def test_latency_reads_a_step_one_edge_late(tmp_path, wake):
 
 def test_latency_reads_the_reload_one_edge_late(tmp_path):
     late, _ = bench_latency(tmp_path, moves={(0, "v(ready)", 2): 1, (0, "v(power_sel)"): 1})
-    assert [step["edge"] for step in late["steps"]["v(ready)"]] == [15, 18, 30]
-    assert [step["edge"] for step in late["steps"]["v(power_sel)"]] == [19]
+    assert [step["edge"] for step in late["steps"]["v(ready)"]] == [15, 17, 29]
+    assert [step["edge"] for step in late["steps"]["v(power_sel)"]] == [18]
 
 
 def test_latency_in_half_periods_of_a_faster_clock(tmp_path):
@@ -445,13 +445,13 @@ def test_script_takes_in_the_recorded_runs(made_up_run, vccs, tmp_path):
                if line.startswith(("REF_EN ", "BIAS_EN ", "READY ", "GAIN_SEL ", "POWER_SEL "))}
     assert latency == {"REF_EN": ["2", "2.5", "2", "2.5"], "BIAS_EN": ["4", "2.8", "4", "2.8"],
                        "READY": ["15", "3.5", "15", "3.5"], "GAIN_SEL": ["4", "2.9", "4", "2.9"],
-                       "POWER_SEL": ["18", "3.2", "4", "3.2"]}
+                       "POWER_SEL": ["17", "3.2", "4", "3.2"]}
     assert "late-phase wake-up PD falls 0.5 ns after a rising clock edge" in words
     assert "early-phase wake-up PD falls 10.5 ns before one" in words
     assert "READY first rises on rising edge 15 after PD falls in both wake-ups, 3.75 us after" in words
-    assert ("In the late-phase wake-up LOW_POWER rises 124.5 ns after rising edge 15, and POWER_SEL follows on edge 18, "
-            "3.2 ns after it. READY falls on edge 18, 3.5 ns after it and rises on edge 29, 3.5 ns after it, 3.38 us "
-            "after LOW_POWER rose.") in words
+    assert ("In the late-phase wake-up LOW_POWER rises 124.5 ns after rising edge 14, and POWER_SEL follows on edge 17, "
+            "3.2 ns after it. READY rises on edge 15, 3.5 ns after it, falls on edge 17, 3.5 ns after it and rises on "
+            "edge 28, 3.5 ns after it, 3.38 us after LOW_POWER rose.") in words
     assert "stays low" not in words
     assert f"sequencer in ``{tmp_path / 'latency'}``" in words and "at ss_cold (1.0 V, 0 C)" in words
 

@@ -13,10 +13,10 @@ FIRST_EDGE = 125e-9
 WAKE = 4.1e-6
 FALLS = (1.126e-6, 5.687e-6, 10.251e-6)
 STOP = 15e-6
-BENCH_STOP = 12e-6  # s, the bench's run
-BENCH_WAKE = (7.6e-6, 3.86e-6)  # s, the bench's two wake-ups
-BENCH_FALLS = (0.126e-6, 8.115e-6)  # s, the bench's PD falls
-BENCH_PINS = {"v(low_gain)": 0.05e-6, "v(low_power)": 4.0e-6}  # s, the bench's pin rises
+BENCH_STOP = 11.75e-6  # s, the bench's run
+BENCH_WAKE = (7.35e-6, 3.86e-6)  # s, the bench's two wake-ups
+BENCH_FALLS = (0.126e-6, 7.865e-6)  # s, the bench's PD falls
+BENCH_PINS = {"v(low_gain)": 0.05e-6, "v(low_power)": 3.75e-6}  # s, the bench's pin rises
 DELAYS = {"v(ref_en)": 2.5e-9, "v(bias_en)": 2.8e-9, "v(ready)": 3.5e-9, "v(gain_sel)": 2.9e-9, "v(power_sel)": 3.2e-9}
 PIN_RISES = {"v(low_gain)": 0.5e-6, "v(low_power)": 5.5e-6}  # s, both while PD is high
 
@@ -247,10 +247,10 @@ def test_reload_while_awake_gives_the_slowest_output_delay(tmp_path):
     found = sequencer_figures(read_wrdata(write(tmp_path, table), COLUMNS, scale="time"))
     assert found == pytest.approx({"worst_offset": 3.5e-9 / PERIOD, "wrong_wakeups": 0, "wakeups": 2}, abs=1e-4)
 
-    # the input holds the reload: READY high from edge 15, low from edge 18 and high again from edge 29
-    ready = np.interp([bench_edge(0, count) + 10e-9 for count in (15, 18, 29)], table["time"], table["v(ready)"])
+    # the input holds the reload: READY high from edge 15, low from edge 17 and high again from edge 28
+    ready = np.interp([bench_edge(0, count) + 10e-9 for count in (15, 17, 28)], table["time"], table["v(ready)"])
     assert list(ready > VDD / 2) == [True, False, True]
-    power = np.interp([bench_edge(0, count) + 10e-9 for count in (17, 18)], table["time"], table["v(power_sel)"])
+    power = np.interp([bench_edge(0, count) + 10e-9 for count in (16, 17)], table["time"], table["v(power_sel)"])
     assert list(power > VDD / 2) == [False, True]
 
 
@@ -269,17 +269,17 @@ def test_reload_at_a_wrong_edge_reads_about_one_period_or_more(tmp_path, moves, 
 
 
 def test_other_output_moving_at_the_reload_reads_far(tmp_path):
-    # GAIN_SEL dropped for a period at the load, fourteen edges after its own step
-    found = bench_measured(tmp_path, drops=[(0, "v(gain_sel)", 14 * PERIOD, PERIOD)])
-    assert found["worst_offset"] == pytest.approx(15 + 2.9e-9 / PERIOD, abs=1e-4)
+    # GAIN_SEL dropped for a period at the load, thirteen edges after its own step
+    found = bench_measured(tmp_path, drops=[(0, "v(gain_sel)", 13 * PERIOD, PERIOD)])
+    assert found["worst_offset"] == pytest.approx(14 + 2.9e-9 / PERIOD, abs=1e-4)
     assert found["wrong_wakeups"] == 1
 
 
 def test_reload_needs_no_pin_rise_to_be_missed(tmp_path):
     # LOW_POWER held low: POWER_SEL and READY stepping as if it had risen read as early
     found = bench_measured(tmp_path, pins=BENCH_PINS | {"v(low_power)": 20e-6},
-                           raised={(0, "v(power_sel)"): 18})
-    risen = bench_edge(0, 18) + 3.2e-9
+                           raised={(0, "v(power_sel)"): 17})
+    risen = bench_edge(0, 17) + 3.2e-9
     assert found["worst_offset"] == pytest.approx((BENCH_FALLS[0] + BENCH_WAKE[0] - risen) / PERIOD, abs=1e-4)
 
 
