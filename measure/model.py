@@ -10,6 +10,7 @@ from measure.tone import fit_tones
 FREQUENCY = 1.4e9  # Hz
 SOURCE_RESISTANCE = 50.0  # ohm
 OP_PARAMETERS = ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+BULK_PARAMETERS = ("capbd", "capbs", "cgb", "cgbo")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 SLOPE_RANGE = (2.7, 3.3)  # dB of third-order product for each dB of input
@@ -54,32 +55,103 @@ def subcircuit(cells, name):
     return cells[name]
 
 
-def same_net(a, b):
-    return a.lower() == b.lower()
+def instance(cell, kind):
+    # The one instance of a subcircuit type in a cell, as its name and its nets.
+    found = []
+    for words in cell["elements"]:
+        nodes = [word for word in words if "=" not in word]
+        if words[0].upper().startswith("X") and nodes[-1].lower() == kind.lower():
+            found.append((words[0], nodes[1:-1]))
+    if len(found) != 1:
+        raise MeasureError(f"found {len(found)} instances of {kind}, not one")
+    return found[0]
+
+
+def levels(cells):
+    # Instance paths below cueban_analog_board, in ngspice's lower case.
+    board = subcircuit(cells, "cueban_analog_board")
+    analog = subcircuit(cells, "cueban_analog")
+    chip, _ = instance(board, "cueban_analog")
+    mount, _ = instance(board, "cueban_mount")
+    core, _ = instance(analog, "cueban_core")
+    attenuator, _ = instance(analog, "cueban_attenuator")
+    load = coil_instances(subcircuit(cells, "cueban_mount"))["load"][0]
+    return {name: ".".join(path).lower() for name, path in
+            (("chip", (chip,)), ("core", (chip, core)), ("attenuator", (chip, attenuator)), ("load", (mount, load)))}
+
+
+def fets(cell):
+    for words in cell["elements"]:
+        if words[0].upper().startswith("X") and len(words) >= 6 and "fet" in words[5]:
+            yield words
 
 
 def core_fingers(core):
-    # Extraction splits each transistor into its fingers, and names the inner nets in lower case.
+    # Extraction splits each transistor into its fingers, and names the inner nets in lower case. The
+    # cascode is found by its channel alone, because its gate is on VDD or on a net of its own.
     inputs, cascodes = [], []
-    for words in core["elements"]:
-        if not words[0].upper().startswith("X") or len(words) < 6 or "fet" not in words[5]:
-            continue
-        drain, gate, source = words[1:4]
-        channel = {drain.lower(), source.lower()}
-        if same_net(gate, "G") and channel == {"x", "s"}:
+    for words in fets(core):
+        drain, gate, source = (net.lower() for net in words[1:4])
+        channel = {drain, source}
+        if gate == "g" and channel == {"x", "s"}:
             inputs.append(words[0])
-        elif same_net(gate, "VDD") and channel == {"x", "d"}:
+        elif channel == {"x", "d"} and gate not in channel:
             cascodes.append(words[0])
     if not inputs or not cascodes:
         raise MeasureError(f"found {len(inputs)} input and {len(cascodes)} cascode fingers in cueban_core")
     return inputs, cascodes
 
 
+def cascode_gate(core):
+    _, cascodes = core_fingers(core)
+    gates = {words[2].lower() for words in fets(core) if words[0] in cascodes}
+    if len(gates) != 1:
+        raise MeasureError(f"the cascode's fingers have their gates on {', '.join(sorted(gates))}, not one net")
+    return gates.pop()
+
+
+def well_net(core):
+    # M1's bulk, the isolated p-well that carries its forward body bias.
+    inputs, _ = core_fingers(core)
+    bulks = {words[4].lower() for words in fets(core) if words[0] in inputs}
+    if len(bulks) != 1:
+        raise MeasureError(f"the input fingers have their bulk on {', '.join(sorted(bulks))}, not one net")
+    return bulks.pop()
+
+
+def bulk_devices(core):
+    # M1, M2 and every other transistor with a terminal on M1's well: the dummies beside M1, the gate-bias
+    # replica and the well's own switch.
+    inputs, cascodes = core_fingers(core)
+    well = well_net(core)
+    return [words for words in fets(core)
+            if words[0] in inputs + cascodes or well in (net.lower() for net in words[1:5])]
+
+
+def well_diodes(analog, core):
+    # The junctions of M1's well that cueban_analog carries beside the core, as names and core nets.
+    _, nets = instance(analog, "cueban_core")
+    if len(nets) != len(core["ports"]):
+        raise MeasureError(f"cueban_core has {len(core['ports'])} ports and its instance {len(nets)} nets")
+    inside = {net.lower(): port.lower() for net, port in zip(nets, core["ports"])}
+    well = well_net(core)
+    found = []
+    for words in analog["elements"]:
+        if not words[0].upper().startswith("D") or len(words) < 4:
+            continue
+        ends = [inside.get(net.lower()) for net in words[1:3]]
+        if well not in ends:
+            continue
+        if None in ends:
+            raise MeasureError(f"cueban_analog's {words[0]} joins the well to {words[1 + ends.index(None)]}, "
+                               "which is no port of the core")
+        found.append((words[0], frozenset(ends)))
+    return found
+
+
 def bypass_fingers(attenuator):
     # The fingers whose channel joins RFIN to RFA, the high-gain path through the attenuator.
-    fingers = [words[0] for words in attenuator["elements"]
-               if words[0].upper().startswith("X") and len(words) >= 6 and "fet" in words[5]
-               and {words[1].lower(), words[3].lower()} == {"rfin", "rfa"}]
+    fingers = [words[0] for words in fets(attenuator) if {words[1].lower(), words[3].lower()} == {"rfin", "rfa"}]
     if not fingers:
         raise MeasureError("found no bypass switch between RFIN and RFA in cueban_attenuator")
     return fingers
@@ -130,31 +202,110 @@ def resistor_segments(core, start, end):
     return chain
 
 
-def coils(analog, coil):
+COIL_ENDS = {"gate": ("lga", "gr"), "source": ("s", "vss"), "load": ("vdd", "d")}
+PINS = ("rfin", "lga", "g", "s", "d", "rfout")
+CHIP_GROUND = "vssc"
+BOARD_GROUND = "vss"
+
+
+def coil_instances(mount):
     found = {}
-    defaults = {key: spice_number(value) for key, value in coil["defaults"].items()}
-    for words in analog["elements"]:
+    for words in mount["elements"]:
         if len(words) >= 4 and words[3] == "cueban_coil":
-            values = dict(defaults)
-            values.update({key: spice_number(value) for key, value in parameters(words[4:]).items()})
-            found[frozenset(net.lower() for net in words[1:3])] = values
+            found[frozenset(net.lower() for net in words[1:3])] = words
     named = {}
-    for name, pair in (("gate", {"lga", "gr"}), ("source", {"s", "vss"}), ("load", {"vdd", "d"})):
-        if frozenset(pair) not in found:
-            raise MeasureError(f"cueban_analog has no coil between {' and '.join(sorted(pair))}")
-        values = found[frozenset(pair)]
+    for name, ends in COIL_ENDS.items():
+        if frozenset(ends) not in found:
+            raise MeasureError(f"cueban_mount has no coil between {' and '.join(sorted(ends))}")
+        named[name] = found[frozenset(ends)]
+    return named
+
+
+def coils(mount, coil):
+    defaults = {key: spice_number(value) for key, value in coil["defaults"].items()}
+    named = {}
+    for name, words in coil_instances(mount).items():
+        values = dict(defaults)
+        values.update({key: spice_number(value) for key, value in parameters(words[4:]).items()})
         named[name] = (values["l"], 2 * math.pi * values["f0"] * values["l"] / values["q"])
     return named
 
 
-def gate_resistance(analog):
+def coil_loss(coil):
+    # The coil's series resistor, which carries its noise.
+    found = [words[0] for words in coil["elements"] if words[0].upper().startswith("R")]
+    if len(found) != 1:
+        raise MeasureError(f"cueban_coil has {len(found)} resistors, not one")
+    return found[0]
+
+
+def gate_resistance(mount):
     # M1's poly gate, carried between the gate coil and G.
-    found = [spice_number(words[3]) for words in analog["elements"]
+    found = [spice_number(words[3]) for words in mount["elements"]
              if words[0].upper().startswith("R") and len(words) >= 4
              and {words[1].lower(), words[2].lower()} == {"gr", "g"}]
     if len(found) != 1:
-        raise MeasureError(f"cueban_analog has {len(found)} resistors between GR and G, not one")
+        raise MeasureError(f"cueban_mount has {len(found)} resistors between GR and G, not one")
     return found[0]
+
+
+def bond(package, start, end):
+    # The series inductance and resistance of a bond, the chain of L and R elements between two ports.
+    links = {}
+    for words in package["elements"]:
+        if words[0][0].upper() in "LR" and len(words) >= 4:
+            a, b = (net.lower() for net in words[1:3])
+            links.setdefault(a, []).append((b, words))
+            links.setdefault(b, []).append((a, words))
+    total = {"L": 0.0, "R": 0.0}
+    previous, net = None, start.lower()
+    while net != end.lower():
+        onward = [link for link in links.get(net, []) if link[1] is not previous]
+        if len(onward) != 1:
+            raise MeasureError(f"cueban_package's bond from {start} to {end} does not run as one chain at net {net}")
+        net, previous = onward[0]
+        total[previous[0][0].upper()] += spice_number(previous[3])
+    return total["L"], total["R"]
+
+
+def package_ports(mount, package):
+    # The mount's net on each of the package's ports.
+    _, nets = instance(mount, "cueban_package")
+    if len(nets) != len(package["ports"]):
+        raise MeasureError(f"cueban_package has {len(package['ports'])} ports and its instance {len(nets)} nets")
+    return {port.lower(): net.lower() for port, net in zip(package["ports"], nets)}
+
+
+def ground_bond(mount, package):
+    # The bond from the board's ground to the chip's.
+    inside = {net: port for port, net in package_ports(mount, package).items()}
+    missing = [net for net in (BOARD_GROUND, CHIP_GROUND) if net not in inside]
+    if missing:
+        raise MeasureError(f"cueban_package has no port on {missing[0]}")
+    return bond(package, inside[BOARD_GROUND], inside[CHIP_GROUND])
+
+
+def package_pads(mount, package):
+    # Each pin's pad capacitance to the chip's ground, named by the mount's nets.
+    outside = package_ports(mount, package)
+    pads = {}
+    for words in package["elements"]:
+        if not words[0].upper().startswith("C"):
+            continue
+        ends = [outside.get(net.lower()) for net in words[1:3]]
+        if None in ends:
+            raise MeasureError(f"cueban_package's {words[0]} sits on {words[1 + ends.index(None)]}, "
+                               "which is not one of its ports")
+        if ends.count(CHIP_GROUND) != 1:
+            raise MeasureError(f"cueban_package's {words[0]} joins {ends[0]} and {ends[1]}, not a pin and {CHIP_GROUND}")
+        pin = ends[1 - ends.index(CHIP_GROUND)]
+        if pin not in PINS:
+            raise MeasureError(f"cueban_package's {words[0]} sits on {pin}, where the model has no pad")
+        pads[pin] = pads.get(pin, 0.0) + spice_number(words[3])
+    missing = [pin for pin in PINS if pin not in pads]
+    if missing:
+        raise MeasureError(f"cueban_package has no pad at {', '.join(missing)}")
+    return pads
 
 
 # OPERATING POINT
@@ -178,72 +329,130 @@ def device_vector(path, parameter):
     return f"@{path}[{parameter}]"
 
 
+def device_path(level, words):
+    return f"m.xdut.{level}.{words[0].lower()}.m{words[5].lower()}"
+
+
+def junctions(devices, values, level):
+    # Each transistor's drain and source junctions and its gate-to-bulk capacitance, as capacitances
+    # between its own nets, so that each lands on the node of the model that its nets belong to.
+    caps = {}
+    for words in devices:
+        drain, gate, source, bulk = (net.lower() for net in words[1:5])
+        path = device_path(level, words)
+        parts = ((drain, values[device_vector(path, "capbd")]), (source, values[device_vector(path, "capbs")]),
+                 (gate, -values[device_vector(path, "cgb")] + values[device_vector(path, "cgbo")]))
+        for net, value in parts:
+            if net != bulk:
+                pair = frozenset((net, bulk))
+                caps[pair] = caps.get(pair, 0.0) + value
+    return caps
+
+
+def merged(*groups):
+    total = {}
+    for group in groups:
+        for pair, value in group.items():
+            total[pair] = total.get(pair, 0.0) + value
+    return total
+
+
 def summed(values, paths):
     # BSIM4 reports the intrinsic transcapacitances with the sign of -dQg/dV, and the overlaps apart.
     total = {parameter: sum(values[device_vector(path, parameter)] for path in paths) for parameter in OP_PARAMETERS}
     return {
         "gm": total["gm"], "gds": total["gds"], "gmb": total["gmbs"],
-        "cgs": -total["cgs"] + total["cgso"], "cgd": -total["cgd"] + total["cgdo"], "cgb": -total["cgb"] + total["cgbo"],
-        "cbd": total["capbd"], "cbs": total["capbs"],
+        "cgs": -total["cgs"] + total["cgso"], "cgd": -total["cgd"] + total["cgdo"],
     }
 
 
 # MODEL PARAMETERS
-def model_parameters(input_device, cascode, caps, capacitors, coil, rbias, series, rsh):
-    # series holds the resistances in the input loop that no block of the core sees: the bypass switch's
-    # channel and M1's gate. rsh is the core's resistor from D to VDD.
-    def wire(a, *others):
-        return sum(caps.get(frozenset((a, b)), 0.0) for b in others)
+def core_parts(core):
+    # The MIM capacitors and resistor chains of the core that are measured alone, by the nets they join. A
+    # cascode gate on VDD has no feed resistor or capacitor of its own.
+    gate = cascode_gate(core)
+    capacitors = {"cex": ("g", "s"), "cdc": ("lga", "rfin"), "cout": ("d", "rfout")}
+    chains = {"rbias": ("igb", "g"), "rsh": ("d", "vdd")}
+    if gate != "vdd":
+        capacitors["ccas"] = (gate, "s")
+        chains["rcas"] = (gate, "vdd")
+    return capacitors, chains
 
-    omega = 2 * math.pi * FREQUENCY
+
+def model_parameters(input_device, cascode, caps, capacitors, resistors, coil, series, pads, bond, cascode_gate="vdd",
+                     well="vwell"):
+    # series holds the resistances in the input loop that no block of the core sees: the bypass switch's
+    # channel and M1's gate. caps holds the wiring and the transistors' junctions by the nets they join,
+    # capacitors and resistors the core's parts measured alone, pads and bond the package's. Every net of the
+    # core without a node of its own in the model counts as the chip's ground.
+    grounds = tuple(net for net in ("vss", "vdd", "igb", "xr") if net != cascode_gate)
+
+    def wire(a, *others):
+        return sum(caps.get(frozenset((a, b)), 0.0) for b in dict.fromkeys(others) if b != a)
+
+    well_rest = sum(value for pair, value in caps.items() if well in pair and len(pair) == 2
+                    and not pair & {"g", "s", "x"})
     lg, rlg = coil["gate"]
     ls, rls = coil["source"]
     ld, rld = coil["load"]
 
-    # Gate: Ct lies between gate and source. The drain side sees about gm1 / (gm2 + gmb2) of the gate swing,
-    # and the source of an inductively degenerated stage sits near ground, so the rest adds to Ct.
-    ct = input_device["cgs"] + capacitors["cex"] + wire("g", "s")
-    miller = 1 + input_device["gm"] / (cascode["gm"] + cascode["gmb"])
-    cp = (input_device["cgb"] + (input_device["cgd"] + wire("g", "x")) * miller
-          + wire("g", "vwell", "vss", "vdd", "igb", "xr"))
-    cin = ct + cp
-
-    # Cascode: M1's current divides between M2's source, M1's own output and the capacitance at M1's drain.
-    cx = (cascode["cgs"] + cascode["cbs"] + input_device["cbd"]
-          + wire("x", "s", "vss", "vdd", "vwell", "igb"))
-    share = (cascode["gm"] + cascode["gmb"]) / abs(cascode["gm"] + cascode["gmb"] + input_device["gds"] + 1j * omega * cx)
-
     return {
-        "cpin": wire("rfin", "vss", "vdd", "s", "g") + wire("lga", "vss", "vdd", "s"),
+        # input network
+        "cpin": pads["rfin"] + wire("rfin", "s", "g", cascode_gate, *grounds),
         "cdc": capacitors["cdc"] + wire("lga", "rfin"),
-        "rin": rlg + rls + sum(series) + input_device["gm"] * ls / cin,
-        "lin": lg + ls * ct / cin,
-        "cin": cin,
-        "rbias": rbias,
-        "g1": input_device["gm"] * share,
-        "rd": (cascode["gm"] + cascode["gmb"] + cascode["gds"] + input_device["gds"]) / (input_device["gds"] * cascode["gds"]),
-        "cd": cascode["cgd"] + cascode["cbd"] + wire("d", "vss", "vdd", "x", "igb", "xr"),
+        "cplga": pads["lga"] + wire("lga", "s", cascode_gate, *grounds),
+        "rin": rlg + sum(series),
+        "lin": lg,
+        "cpg": wire("g", cascode_gate, *grounds) + pads["g"],
+        "rbias": resistors["rbias"],
+
+        # input device
+        "cgs": input_device["cgs"] + capacitors["cex"] + wire("g", "s"),
+        "cgd": input_device["cgd"] + wire("g", "x"),
+        "g1": input_device["gm"],
+        "gmb1": input_device["gmb"],
+        "gds1": input_device["gds"],
+        "cs": pads["s"] + wire("s", *grounds),
+        "cxs": wire("x", "s"),
+        "ls": ls,
+        "rls": rls,
+
+        # input device's well
+        "cwg": wire(well, "g"),
+        "cws": wire(well, "s"),
+        "cwx": wire(well, "x"),
+        "cw": well_rest,
+
+        # cascode, whose gate is held by its own feed or sits on VDD
+        "gm2": cascode["gm"],
+        "gmb2": cascode["gmb"],
+        "gds2": cascode["gds"],
+        "cx": wire("x", *grounds),
+        "cgs2": cascode["cgs"] + wire("x", cascode_gate),
+        "cgd2": cascode["cgd"] + wire("d", cascode_gate),
+        "ccas": capacitors.get("ccas", 0.0) + wire("s", cascode_gate),
+        "rcas": resistors.get("rcas", 0.0),
+        "ccg": wire(cascode_gate, *grounds),
+
+        # output network
+        "cdx": wire("d", "x"),
+        "cd": wire("d", "s", *grounds) + pads["d"],
         "ld": ld,
         "rld": rld,
-        "rsh": rsh,
+        "rsh": resistors["rsh"],
         "cout": capacitors["cout"] + wire("d", "rfout"),
-        "cpout": wire("rfout", "vss", "vdd", "x"),
+        "cpout": pads["rfout"] + wire("rfout", "x", "s", cascode_gate, *grounds),
+
+        # package
+        "lgnd": bond[0],
+        "rgnd": bond[1],
     }
-
-
-def input_transfer(values, frequency=FREQUENCY):
-    # Control voltage across cin for 1 V of open-circuit source, from the model's input network.
-    omega = 2 * math.pi * frequency
-    series = (1 / (1j * omega * values["cdc"]) + values["rin"] + 1j * omega * values["lin"]
-              + 1 / (1j * omega * values["cin"] + 1 / values["rbias"]))
-    shunt = 1 / (1 / series + 1j * omega * values["cpin"])
-    port = shunt / (SOURCE_RESISTANCE + shunt)
-    return abs(port / series / (1j * omega * values["cin"] + 1 / values["rbias"]))
 
 
 def cubic_term(amplitudes, outputs, g1, transfer):
     # For i = g1 v + g3 v^3 the fundamental grows as g1 v (1 + 3/4 (g3 / g1) v^2), so the gain against the
-    # smallest tone falls as 1 + kappa A^2 with kappa = 3/4 (g3 / g1) transfer^2.
+    # smallest tone falls as 1 + kappa A^2 with kappa = 3/4 (g3 / g1) transfer^2. transfer is v for 1 V of
+    # open-circuit source.
     amplitudes = np.asarray(amplitudes, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
     if amplitudes.size < 3 or np.any(np.diff(amplitudes) <= 0):

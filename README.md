@@ -8,15 +8,15 @@ about 0.33 to 0.41 V. The lower threshold lets the stack run in moderate inversi
 supply. Two pins select a low-gain mode for strong signals and a low-power mode for short links.
 
 ```
-              VDD ──────────────────────────────────────┬──────────────────────────────┐
-                                                         │                  Ld 26.4 nH ║ Rsh 4 kohm
-  RFIN ── attenuator ──┤├ Cdc ── Lg 40 nH ── Rg ── G ──┬── M1 ── M2 (gate on VDD) ── D ──┤├ Cout ── RFOUT
+              VDD ──────────────────────────────────────┬───────────────────────────────┐
+                                                         │                   Ld 21.5 nH ║ Rsh 2.5 kohm
+  RFIN ── attenuator ──┤├ Cdc ── Lg 40 nH ── Rg ── G ──┬── M1 ── M2 (gate on VCAS) ── D ──┤├ Cout ── RFOUT
           14 dB T,                                 │   │   │ p-well on VWELL
           bypassed in high gain              Rbig  │  Cex  S ── Ls 1.1 nH ── VSS
                                          VG ─/\/\/─┘
 
   PD, CLK,               ─REF_EN────> reference ─IGB─> gate-bias replica ─> VG
-  LOW_GAIN, ─> sequencer ─POWER_SEL─>    (IGB halves in low power)
+  LOW_GAIN, ─> sequencer ─POWER_SEL─>    (IGB to 4/9 in low power)
   LOW_POWER              ─BIAS_EN──────────────── ─IBB─> body-bias generator ─> VWELL
                          ─GAIN_SEL──> attenuator
                          ─READY─> pin
@@ -31,12 +31,33 @@ a Q of 15 and sit outside the drawn cells. Rsh damps the cascode above the band 
 match over the corners (`doc/notes/output_match.rst`). Rg is M1's poly gate, which extraction does
 not give, carried as its equivalent at G (`doc/notes/gate_resistance.rst`).
 
+M2's gate sits on VCAS, fed from VDD through 2.5 kohm and held to S by 0.6 pF, so it follows M1's
+source rather than the chip's supply. The decoupling is 2 pF behind 30 ohm, which damps the supply
+bonds. The sequencer runs from VDD through 5 kohm with 2 pF of its own, so its clock edges stay off
+the amplifier's supply (`doc/notes/package.rst`).
+
+## Package
+
+Every figure in this README and in the datasheet is taken at the pins of one package model, which
+every bench wraps around the macro (`cueban_package` and `cueban_mount` in `ip/cueban.sp`):
+
+| Item | Model |
+|---|---|
+| RF pads (RFIN, LGA, G, S, D, RFOUT) | 100 fF each to the chip's VSS |
+| Supply bonds | VDD and VSS each through 1 nH in series with 0.1 ohm to the board |
+| Off-chip parts | Ld and the supply source on the board's supply, Ls and the 50 ohm ports on the board's ground, Lg between the LGA and G pads |
+
+Put into this package unchanged, the earlier design had S11 of -5.8 dB and K of 0.76 at tt, and K of
+0.66 at ff_hot. Cex, Cout, Ld and Rsh were retuned for the pads, and M2's gate feed and the
+decoupling were changed as above, so every row holds with the package. The before and after at tt and
+at the worst corners, with the runs that gave them, are in `doc/notes/package.rst`.
+
 ## Modes
 
 | Mode | LOW_GAIN | LOW_POWER | What changes |
 |---|---|---|---|
 | high gain | 0 | 0 | nothing, every row of the specification holds here |
-| low power | 0 | 1 | one of the reference's two IGB legs opens, so M1 runs at half its current |
+| low power | 0 | 1 | the larger of the reference's two IGB legs opens, so M1 runs at 4/9 of its current |
 | low gain | 1 | 0 | the attenuator's bypass switch opens and its T section takes about 14 dB |
 | low gain, low power | 1 | 1 | both, recorded in the datasheet and held by no row |
 
@@ -52,7 +73,8 @@ change (`doc/notes/sequencer_modes.rst`).
 The low-gain attenuator is its own drawn cell ahead of the core's DC block, so no switch can move
 VG or VWELL (`doc/notes/low_gain_mode.rst`). Its bypass switch has its gate and its isolated p-well
 fed through 40 kohm, so the channel floats at RF and costs high gain little. The low-power switch
-sits at the supply end of one IGB leg, and every other stack of the reference carries a held-on
+sits at the supply end of the larger IGB leg (20 of 36 units, `doc/notes/low_power_mismatch.rst`),
+and every other stack of the reference carries a held-on
 switch at the same current density, so the mirror ratios hold (`doc/notes/low_power_leg.rst`).
 The planted fault `tests/faults/power_switch_inverted.patch` drives that switch through an inverter,
 as if POWER_SEL were active low, and the row lowpower_analog_power, the analog macro's power at the
@@ -72,15 +94,16 @@ gdstk into `build/layout/cueban_core.gds`.
   p-well inside one deep n-well, with dummy fingers at every island end.
 - The deep n-well is tied to VDD through an n-well ring, and a substrate ring on VSS surrounds it.
 - M2 and the replica cascode sit beside the input array, in the substrate.
-- M2's gate strap reaches the met4 VDD trunk through a via stack and a met4 strap of its own
-  (`doc/notes/cascode_gate_feed.rst`).
+- M2's gate strap rises to the plate of Ccas, which sits beside the cascode with Rcas, and Ccas's
+  other plate reaches S on met3.
+- Cdec's two units sit behind Rdec, a 30 ohm strip of generic poly with met4 straps.
 - M1's gate fingers are contacted at both ends.
 - Rsh is one res_high_po segment beside the cascode, from D to the VDD trunk.
 - The npn replicas are the kit's fixed cell, placed by reference.
 - The divider and Rbig are serpentines of equal res_high_po segments, one per schematic instance.
 - The MIM capacitors are units of at most 30 um a side.
 
-The core is 98.7 um by 102.0 um, 10,065 um² as LVS reports it. Its p-well to deep n-well junction
+The core is 101.1 um by 102.0 um, 10,310 um² as drawn. Its p-well to deep n-well junction
 is not extracted by Magic, so `cueban_analog` carries it as the kit's pw2dn diode with the drawn
 well's 272.5 um² and 71.5 um of edge (`doc/notes/pw2dn_leak.rst`).
 
@@ -97,29 +120,56 @@ um of edge) is carried in `cueban_analog` as a pw2dn diode, as M1's is
 
 ## Model
 
-`model/cueban_lna.va` is a Verilog-A two-port of the high-gain mode that OpenVAF compiles in `make
-build`. Its input is the coupling capacitor, then a series resistance, inductance and capacitance,
-the gate capacitance across which the control voltage v lies. The series resistance holds the coil
-losses, the attenuator's bypass switch, Rg and gm Ls / Cin. A transconductance i = g1 v + g3 v^3
-drives the output network, the load coil with its loss, Rsh, the drain node's capacitance and the
-series Cout. White noise sources sit at the input and at the drain.
+`model/cueban_lna.va` is a Verilog-A two-port of the high-gain mode in its package that OpenVAF
+compiles in `make build`. Its input is the RFIN pad, the coupling capacitor, the LGA pad, and the
+gate coil in series with a resistance that holds the coil's loss, the attenuator's bypass switch and
+Rg. At G a shunt capacitance holds the G pad and the gate's wiring, beside Rbig. M1 is a
+transconductance i = g1 v + g3 v^3 from its drain (x) to S with its output conductance, where v lies
+across Cgs, which holds M1's own cgs, Cex and the wiring from G to S. M1's well is a node of its own,
+joined to G, S and x by M1's junctions and gate-to-bulk capacitance and to the chip's ground by the
+well diode, and gmb1 acts on it. The source coil with its loss runs from S to the board's ground. The
+cascode M2 joins x to D, and its gate is a node held to the supply by Rcas and to S by Ccas. The
+output network is the load coil with its loss, Rsh, the drain node's capacitance with the D pad, the
+series Cout and the RFOUT pad. Every pad and every capacitance of the chip returns to the chip's
+ground, which reaches the board's ground through the package's ground bond, because that bond couples
+the drain's swing back into the gate. The supply bond is left out (`doc/notes/model_package.rst`).
+White noise sources sit at the input and at the drain.
 
 The model bench (`benches/model.py`) makes the parameters afresh at every corner from block runs of
-the transistors, with the extracted core, and never from S-parameters:
+the transistors, with the extracted core in its package (`cueban_analog_board`), and never from
+S-parameters. It finds the cascode by its channel from x to D, whatever net its gate is on.
 
 | Parameter | Block run |
 |---|---|
-| gm, gds and the gate capacitances of M1 and M2 | operating point of the macro, summed over the extracted fingers |
-| Cex, Cdc and Cout | each capacitor's MIM units alone at the corner, with the extracted wiring beside them |
-| the coils, Rg, Rbig and Rsh | the macro's netlist, and the segments of Rbig and of Rsh alone at the corner |
-| the bypass switch's resistance | operating point of the macro, its fingers' output conductance summed |
-| input and output noise | .noise of the macro, split by where each device's noise enters |
-| g3 | single tones of -40 to -28 dBm on the macro, from the gain's fall or rise with amplitude |
+| gm, gmb, gds and the gate capacitances of M1 and M2 | operating point of the packaged macro, summed over the extracted fingers |
+| junction and gate-to-bulk capacitances | operating point, for M1, M2 and every transistor on M1's well, each placed between the two nets it joins, with the well diode of `cueban_analog` |
+| Cex, Ccas, Cdc and Cout | each capacitor's MIM units alone at the corner, found by the nets they join (G to S, the cascode's gate to S), with the extracted wiring beside them |
+| Rbig, Rsh and Rcas | their segments alone at the corner |
+| the coils and Rg | the netlist of `cueban_mount` |
+| the pads and the ground bond | the netlist of `cueban_package` |
+| the bypass switch's resistance | operating point of the packaged macro, its fingers' output conductance summed |
+| input and output noise | .noise of the packaged macro, split by where each device's noise enters |
+| g3 | single tones of -40 to -28 dBm on the packaged macro, from the gain's fall or rise with amplitude, against M1's gate-source voltage in the model's own linear run |
 
 The bench then runs the model and the transistors' .sp at 1.4 GHz and prints `s21_error_db` for
 model_agreement, the model's own `s21_db` for model_s21, and `iip3_dbm` from two tones of -40 and
 -35 dBm each at 1400 and 1401 MHz on the model. `make linearity` runs the same two tones on the
 transistors at tt and writes `doc/linearity.rst`.
+
+These figures come from `signoff sim signoff/cueban.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 -j 2` at commit 5cc9a55, with runs ended 2026-12-25 02:46 UTC.
+
+| Corner | Model S21 (dB) | Transistors' S21 (dB) | s21_error_db | iip3_dbm |
+|---|---|---|---|---|
+| tt | 15.98 | 16.07 | 0.086 | -8.16 |
+| ss_cold | 13.75 | 13.84 | 0.090 | +6.52 |
+| ss_hot | 14.33 | 14.41 | 0.085 | -8.26 |
+| ff_cold | 16.71 | 16.75 | 0.043 | -8.78 |
+| ff_hot | 17.18 | 17.26 | 0.074 | -5.37 |
+
+With `tests/faults/gate_leg_width_slip.patch` applied to a copy of that commit, the same command
+gave a model S21 of 5.30 dB at ss_cold and 5.31 dB at ss_hot (runs ended 2026-12-25 02:48 UTC), so
+model_s21 fails on the fault.
 
 ## Results
 
@@ -250,7 +300,7 @@ Generated by `scripts/bench_times.py`: each run time spans the files of the benc
 | bodybias | reference and core, 5 us from a supply step | body_bias_current, well_bias_alone | 0.8 s | 1 |
 | sequencer | the sequencer alone with its macro loads, two wake-ups at opposite PD phases with a mode pin raised before each, 8.5 us | sequencer_steps_mismatch (200 seeds) | 23 s, mean of 200 seeds | 2 |
 | noise_reference | a matched 3 dB pad through the rf bench's noise path | noise_reference | 0.4 s | 1 |
-| model | command: block runs of the macro (operating point, each MIM, Rbig and Rsh alone, .noise, single tones of -40 to -28 dBm for 30 ns at 16 steps a period), the model's parameters from them, then .sp of model and transistors and two tones on the model (`benches/model.py`) | model_agreement, model_s21, iip3 | 11 s | 2 |
+| model | command: block runs of the macro (operating point, each MIM, Rbig, Rsh and Rcas alone, .noise, single tones of -40 to -28 dBm for 30 ns at 16 steps a period), the model's parameters from them, then .sp of model and transistors and two tones on the model (`benches/model.py`) | model_agreement, model_s21, iip3 | 11 s | 2 |
 | flow | command, no corners: the flow's route report, and OpenSTA on its final netlist and parasitics with one Liberty at a time (slow, fast) and a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold | 1.1 s | 1 |
 | logic | command, no corners: the sequencer's RTL in Icarus, a self-checking bench over PD phases, PD raised at every step, clock stops and mode pins at every phase, and a reset test (`tb/`) | sequencer_bench, sequencer_reset | 0.3 s | 1 |
 
