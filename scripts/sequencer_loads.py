@@ -57,12 +57,12 @@ Cbias_w bias_w 0 1f    ; gate of the 1 um clamp
 """,
     "gain_sel": """\
 * The attenuator's inverter.
-XMPA gain_b gain_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMNA gain_b gain_sel 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMP1 gain_b gain_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XMN1 gain_b gain_sel 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 """,
     "power_sel": """\
 * The reference's low-power switch, its drain on VDD as it sits when on.
-XMGA0 vdd power_sel vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=2 l=0.15 as=52.2 ad=26.1 ps=361.16 pd=180.58
+XMGA0 vdd power_sel vdd vdd sky130_fd_pr__pfet_01v8 w=200 nf=2 l=0.15 as=58 ad=29 ps=401.16 pd=200.58
 """,
 }
 

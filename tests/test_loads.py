@@ -93,6 +93,24 @@ def test_every_bench_device_has_junctions():
         assert all(f" {key}=" in line for key in ("as", "ad", "ps", "pd")), line
 
 
+def device_sizes(line):
+    # the model and its parameters, without the nodes and the comment
+    return line.split(";")[0].split()[5:]
+
+
+@pytest.mark.parametrize("net", NETS)
+def test_bench_devices_are_sized_as_in_the_block(net):
+    # A bench device that drifts from the block it copies only moves the wiring capacitor beside it, which no
+    # figure shows.
+    block = (ROOT / "ip" / f"{sequencer_loads.BLOCKS[net]}.sp").read_text().splitlines()
+    drawn = {line.split()[0]: device_sizes(line) for line in block if line.startswith("X")}
+    for line in sequencer_loads.BENCH_DEVICES[net].splitlines():
+        if line.startswith("X"):
+            name = line.split()[0]
+            assert name in drawn, f"{name} is not in {sequencer_loads.BLOCKS[net]}"
+            assert device_sizes(line) == drawn[name], name
+
+
 # GENERATED FILES
 def made_up_run(folder, macro, bench, corners=CORNERS, sources=("cueban_core", "cueban_attenuator")):
     # macro and bench give, for each corner, each net's load in fF
