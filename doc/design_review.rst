@@ -266,6 +266,18 @@ The review of the modes plan and of the signed-off landing:
      - minor
      - ``min = -1`` on the row (commit 4c746ce).
      - ``lowgain_compression`` at every corner
+   * - 30
+     - POWER_SEL drives about 0.23 pF of switch gate, where the flow assumed 0.07 pF and the
+       sequencer bench 70 fF, and the mismatch bench changed the mode pins only with PD high, so the
+       reload never ran over mismatch.
+     - minor
+     - ``make loads`` measures each output's load on the analog macro at every corner and writes the
+       flow's ``set_load`` lines and the bench's gates and capacitors. POWER_SEL takes 205 fF at
+       ff_hot. LOW_POWER rises during the first wake-up of the sequencer bench, so POWER_SEL reloads
+       on edge 17 and READY falls there and rises on edge 28 (``doc/notes/sequencer_loads.rst``).
+     - ``sequencer_steps_mismatch`` over 200 seeds, ``sequencer_setup`` and ``sequencer_hold`` with
+       the measured loads, and ``tests/test_loads.py``, ``tests/test_sequencer.py`` (reload cases)
+       and ``tests/test_datasheet.py`` (latency of the reload)
    * - 31
      - With VDD and VSS behind 1 nH bonds, K falls below 1 at every corner.
      - critical
