@@ -11,51 +11,28 @@ Cclk clk 0 10f    ; clock wire past the flops
 * PD
 * PD falls 1 ns after the first rising edge, the late phase, and then 10 ns before one, the early
 * phase, with one edge in reset between. Each wake-up lasts at least a period and 50 ns past
-* READY's edge, so that a READY one edge late still rises within it at 1.0 V, where the outputs
-* come up to 45 ns after their edges: the first 4.1 us, the second 3.86 us.
+* READY's last edge, so that a READY one edge late still rises within it at 1.0 V, where the
+* outputs come up to 45 ns after their edges: the first 7.35 us, the second 3.86 us.
 Vpd pd_src 0 pwl(0 {vdd}
-+ 0.126u {vdd} 0.127u 0 4.226u 0 4.227u {vdd}
-+ 4.614u {vdd} 4.615u 0 8.475u 0 8.476u {vdd})
++ 0.126u {vdd} 0.127u 0 7.476u 0 7.477u {vdd}
++ 7.864u {vdd} 7.865u 0 11.725u 0 11.726u {vdd})
 Rpd pd_src pd 100
 Cpd pd 0 10f    ; wire to the reset pins and the first stage
 
 * MODE PINS
-* Both rise while PD is high, LOW_GAIN before the first wake-up and LOW_POWER before the second,
-* so each mode output loads on the BIAS_EN edge.
+* LOW_GAIN rises while PD is high, so GAIN_SEL loads on the BIAS_EN edge of both wake-ups.
+* LOW_POWER rises half a period before edge 15 of the first wake-up. READY still rises on
+* edge 15, and the synchroniser brings the pin to POWER_SEL on edge 17, where READY falls, two
+* periods after its rise. READY rises again on edge 28. LOW_POWER stays high into the second
+* wake-up, where POWER_SEL loads on the BIAS_EN edge.
 Vlow_gain low_gain_src 0 pwl(0 0 0.05u 0 0.051u {vdd})
 Rlow_gain low_gain_src low_gain 100
-Vlow_power low_power_src 0 pwl(0 0 4.4u 0 4.401u {vdd})
+Vlow_power low_power_src 0 pwl(0 0 3.75u 0 3.751u {vdd})
 Rlow_power low_power_src low_power 100
 
-* REF_EN LOAD
-* The reference's enable inverter, its clamp pfet and its start-up nfet, as in the macro.
-XMEP enb ref_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26    ; enable inverter, as in the reference
-XMEN enb ref_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42         ; as in the reference
-XMCN 0 enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; clamp nfet on the inverter, gate load only
-XMCP vdd ref_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; clamp pfet, gate load only
-XMSE 0 ref_en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58               ; start-up enable, gate load only
-Cref ref_en 0 20f    ; wire across the reference
-
-* BIAS_EN LOAD
-* The core's two minimum inverters, one at the gate clamp and one at the well clamp.
-XMPG bias_g bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
-XMNG bias_g bias_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; minimum inverter
-XMPW bias_w bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42    ; minimum inverter
-XMNW bias_w bias_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; minimum inverter
-Cbias_g bias_g 0 2f    ; gate of the 2 um clamp
-Cbias_w bias_w 0 1f    ; gate of the 1 um clamp
-Cbias bias_en 0 30f    ; wire into the core
-
-* GAIN_SEL LOAD
-XMPA gain_b gain_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26    ; minimum inverter
-XMNA gain_b gain_sel 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42        ; minimum inverter
-Cgain gain_sel 0 30f    ; wire to the attenuator
-
-* POWER_SEL LOAD
-Cpower power_sel 0 70f    ; gate of the leg switch and its wire
-
-* READY LOAD
-Cready ready 0 50f    ; pin and its wire
+* LOADS
+* Real gates and wiring that add up to the macro's load on each output (make loads).
+.include benches/sequencer_loads.sp
 
 * A truncation tolerance of 1. The default of 7 crosses a flop's D transition in steps of about
 * 1.5 ns, so that a closed latch node can flip; 3 and 2 still reset the sequencer while awake in
@@ -72,7 +49,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(pd) v(low_gain) v(low_power) v(ref_en) v(bias_en) v(gain_sel) v(power_sel) v(ready)
-tran 50n 8.5u
+tran 50n 11.75u
 wrdata sequencer.txt v(vdd) v(clk) v(pd) v(low_gain) v(low_power) v(ref_en) v(bias_en) v(gain_sel) v(power_sel) v(ready)
+rusage time
 .endc
 .end
