@@ -40,7 +40,7 @@ def simulate(command):
     # signoff empties its --out folder first, so the log is written once the run is over
     result = subprocess.run(command, capture_output=True, text=True)
     Path(command[-1]).mkdir(parents=True, exist_ok=True)
-    (Path(command[-1]) / "sim.log").write_text(result.stdout + result.stderr)
+    (Path(command[-1]) / "sim.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     print(f"{' '.join(command)}: code {result.returncode}", flush=True)
 
 
@@ -60,6 +60,13 @@ def run_log(command):
     stamp = datetime.fromtimestamp(log.stat().st_mtime, timezone.utc)
     notes = re.findall(r"^Not a sign-off\. (.+?); runs in ", log.read_text(), re.MULTILINE)
     return stamp, notes[-1] if notes else "not reported"
+
+
+def command_run(command):
+    # the log's first line is the command as it ran, which may differ from the planned one in its job count
+    log = Path(command[-1]) / "sim.log"
+    first = log.read_text().split("\n", 1)[0] if log.is_file() else ""
+    return first if first.startswith("signoff sim ") else " ".join(command)
 
 
 def ended(commands):
@@ -187,7 +194,7 @@ def mismatch_table(bench, corner, count, run, rows, problems):
     stamp, netlists = run_log(run)
     made = (f"We ran the command below. {ended([run])} Its netlists are those that signoff reports as "
             f"\"{netlists}\". ::" if stamp else "The command below has left no log. ::")
-    parts = [heading(f"{bench} testbench at {corner}", "~"), paragraph(made), f"    {' '.join(run)}"]
+    parts = [heading(f"{bench} testbench at {corner}", "~"), paragraph(made), f"    {command_run(run)}"]
     try:
         found = run_figures(run[-1], bench, corner, count)
     except MeasureError as error:

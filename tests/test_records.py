@@ -257,3 +257,14 @@ def test_document_step_fails_on_a_miss(tmp_path, monkeypatch):
 def test_sample_figures_of_a_command(tmp_path):
     (tmp_path / "command.log").write_text("s21_error_db = 0.11\ns21_db = 17.77\n")
     assert sample_figures(tmp_path) == {"s21_error_db": 0.11, "s21_db": 17.77}
+
+
+def test_a_record_names_the_command_that_ran(tmp_path):
+    planned = records.command("rf", "tt", 200, 2)
+    planned[-1] = str(tmp_path / "rf.tt")
+    assert records.command_run(planned) == " ".join(planned)
+    sim_log(planned, "ran\n")
+    assert records.command_run(planned) == " ".join(planned)
+    ran = " ".join(planned).replace("-j 2", "-j 5")
+    sim_log(planned, f"{ran}\nrf tt: s21_db=16\n")
+    assert records.command_run(planned) == ran
