@@ -179,8 +179,11 @@ its side. Each edge draws its charge from that capacitor. In the same cut the ch
 to 57 uV after an edge, with 1614 time points. Trial values gave 96 uV and 1785 points (2 kohm and 2
 pF) and 1568 points (5 kohm and 4 pF). At the plan's estimate of 0.7 uA for the sequencer, the
 resistor drops under 5 mV, and an edge's charge (the average current over 8 edges a microsecond)
-dips the sequencer's supply by about 40 mV, which its 4 MHz logic does not notice. Both are hand
-estimates. The 15 us wakeup bench then took 106 s at tt and 134 s at ff_cold (run d_w15 below).
+dips the sequencer's supply by about 40 mV, which its 4 MHz logic does not notice. A POWER_SEL rise
+also charges the low-power switch's gate, about 0.2 pF (``doc/notes/sequencer_loads.rst``), from the
+same 2 pF, for about 110 mV more, which recovers in some 10 ns. These are hand estimates. The modes
+bench, which carries the filter and changes POWER_SEL while awake, meets its rows at every corner.
+The 15 us wakeup bench then took 106 s at tt and 134 s at ff_cold (run d_w15 below).
 
 Shorter wake-up runs
 --------------------
