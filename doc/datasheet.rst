@@ -339,10 +339,10 @@ after the change at 4 MHz. REF_EN and BIAS_EN stay high through a mode change. A
 PD is high is loaded on the edge that raises BIAS_EN, so the wake-up settles straight into it.
 
 The modes testbench wakes the whole macro in high gain with PD falling 1 ns after a rising clock
-edge. It then raises LOW_POWER at 6.115 us, lowers it at 10.115 us and raises LOW_GAIN at 14.115 us,
+edge. It then raises LOW_POWER at 5.115 us, lowers it at 9.115 us and raises LOW_GAIN at 13.115 us,
 each 10 ns before a rising edge, the phase that loads a change soonest and so leaves the least time
-before READY. PD rises at 18 us, LOW_POWER rises while PD is high, and PD falls again 1 ns after a
-rising edge at 19.125 us.
+before READY. PD rises at 17 us, LOW_POWER rises while PD is high, and PD falls again 1 ns after a
+rising edge at 18.125 us.
 
 .. datasheet mode_changes: begin
 

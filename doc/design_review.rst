@@ -56,8 +56,9 @@ the drawn reference. Rows and benches are those of ``signoff/cueban.toml``, ``si
      - A wake-up bench at the early clock phase hides 0.25 us, and a "final" value read from a
        moving end is not final.
      - serious
-     - PD falls 1 ns after a rising CLK edge. The run lasts 15 us and final values are the mean
-       of its last microsecond.
+     - PD falls 1 ns after a rising CLK edge. The run lasts 6.47 us after PD falls and final values
+       are the mean of its last microsecond, which agrees with a 15 us run to the printed digit at
+       every corner (``doc/notes/package.rst``).
      - ``wakeup_settling``. The first synchroniser stage also takes PD as data, so the late case
        holds at ss and 1.0 V (see ``doc/notes/sequencer_reset_removal.rst``).
    * - 7
