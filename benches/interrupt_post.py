@@ -3,7 +3,7 @@ from measure.post import emit, run, run_folder
 from measure.spice import read_wrdata
 from measure.wakeup import COLUMNS, interrupt_figures
 
-RUN_TIME = 8.6e-6  # s
+RUN_TIME = 7.6e-6  # s
 
 
 def main():

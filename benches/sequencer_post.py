@@ -3,7 +3,7 @@ from measure.post import emit, run, run_folder
 from measure.sequencer import COLUMNS, sequencer_figures
 from measure.spice import read_wrdata
 
-RUN_TIME = 11.75e-6  # s
+RUN_TIME = 9e-6  # s
 
 
 def main():

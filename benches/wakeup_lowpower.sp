@@ -33,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ready) v(vdd) v(xdut.xchip.xanalog.vwell) v(xdut.xmount.xld.mid) v(xdut.d) vdd#branch
-tran 50n 6.6u
+tran 50n 5.6u
 let vwell = v(xdut.xchip.xanalog.vwell)
 let isense = v(xdut.xmount.xld.mid) - v(xdut.d)
 let ivdd = -i(vdd)

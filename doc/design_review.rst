@@ -56,9 +56,9 @@ the drawn reference. Rows and benches are those of ``signoff/cueban.toml``, ``si
      - A wake-up bench at the early clock phase hides 0.25 us, and a "final" value read from a
        moving end is not final.
      - serious
-     - PD falls 1 ns after a rising CLK edge. The run lasts 6.47 us after PD falls and final values
-       are the mean of its last microsecond, which agrees with a 15 us run to the printed digit at
-       every corner (``doc/notes/package.rst``).
+     - PD falls 1 ns after a rising CLK edge. The run lasts 5.47 us after PD falls and final values
+       are the mean of its last microsecond, which moves settling by at most 0.3 ns from a 15 us
+       run at every corner (``doc/notes/package.rst``).
      - ``wakeup_settling``. The first synchroniser stage also takes PD as data, so the late case
        holds at ss and 1.0 V (see ``doc/notes/sequencer_reset_removal.rst``).
    * - 7
@@ -275,7 +275,7 @@ The review of the modes plan and of the signed-off landing:
      - ``make loads`` measures each output's load on the analog macro at every corner and writes the
        flow's ``set_load`` lines and the bench's gates and capacitors. POWER_SEL takes 205 fF at
        ff_hot. LOW_POWER rises during the first wake-up of the sequencer bench, so POWER_SEL reloads
-       on edge 17 and READY falls there and rises on edge 28 (``doc/notes/sequencer_loads.rst``).
+       on edge 17 and READY falls there, a period before PD rises (``doc/notes/sequencer_loads.rst``).
      - ``sequencer_steps_mismatch`` over 200 seeds, ``sequencer_setup`` and ``sequencer_hold`` with
        the measured loads, and ``tests/test_loads.py``, ``tests/test_sequencer.py`` (reload cases)
        and ``tests/test_datasheet.py`` (latency of the reload)

@@ -3,7 +3,7 @@ import numpy as np
 from measure import MeasureError
 from measure.settling import crossings, settling_time, window_mean
 
-RUN_TIME = 6.6e-6  # s
+RUN_TIME = 5.6e-6  # s
 FINAL_WINDOW = 1e-6  # s
 CURRENT_BAND = 0.02  # of the final drain current
 WELL_BAND = 0.010  # V

@@ -18,7 +18,7 @@ from measure.sequencer import COLUMNS as SEQUENCER_COLUMNS
 from measure.spice import read_wrdata
 from measure.wakeup import COLUMNS
 from tables import run_post, write_table
-from test_sequencer import BENCH_FALLS, BENCH_PINS, BENCH_STOP, BENCH_WAKE, DELAYS, PERIOD
+from test_sequencer import BENCH_FALLS, BENCH_PINS, BENCH_STOP, BENCH_WAKE, DELAYS, PERIOD, RISE_FALLS, RISE_STOP, RISE_WAKE
 from test_sequencer import waveforms as sequencer_waveforms
 from test_sparams import LEAST, UNSTABLE, write_sweep
 from test_wakeup import waveforms
@@ -215,21 +215,24 @@ def test_sources_name_blocks_in_a_fixed_order():
 OUTPUTS = ["v(ref_en)", "v(bias_en)", "v(ready)", "v(gain_sel)", "v(power_sel)"]
 
 
-def bench_latency(tmp_path, **changes):
-    table = sequencer_waveforms(falls=BENCH_FALLS, pins=BENCH_PINS, stop=BENCH_STOP, wake=BENCH_WAKE, **changes)
+def bench_latency(tmp_path, rise=False, **changes):
+    # rise: a longer first wake-up than the bench's, in which READY rises again after the reload
+    falls, stop, wake = (RISE_FALLS, RISE_STOP, RISE_WAKE) if rise else (BENCH_FALLS, BENCH_STOP, BENCH_WAKE)
+    table = sequencer_waveforms(falls=falls, pins=BENCH_PINS, stop=stop, wake=wake, **changes)
     path = write_table(tmp_path / "sequencer.txt", table, ["time", *SEQUENCER_COLUMNS])
-    return sequencer_latency(read_wrdata(path, SEQUENCER_COLUMNS, scale="time", stop=BENCH_STOP), OUTPUTS)
+    return sequencer_latency(read_wrdata(path, SEQUENCER_COLUMNS, scale="time", stop=stop), OUTPUTS)
 
 
-def test_latency_gives_each_output_its_edge_and_delay(tmp_path):
-    late, early = bench_latency(tmp_path)
+@pytest.mark.parametrize("rise, ready", [(False, [15, 17]), (True, [15, 17, 28])])
+def test_latency_gives_each_output_its_edge_and_delay(tmp_path, rise, ready):
+    late, early = bench_latency(tmp_path, rise)
     # the clock crosses half VDD 0.5 ns after each edge starts
     assert late["after_edge"] == pytest.approx(0.5e-9, abs=1e-12)
     assert late["before_edge"] == pytest.approx(249.5e-9, abs=1e-12)
     assert early["before_edge"] == pytest.approx(10.5e-9, abs=1e-12)
     edges = {"v(ref_en)": [2], "v(bias_en)": [4], "v(ready)": [15], "v(gain_sel)": [4], "v(power_sel)": [4]}
     # LOW_POWER rises in the late-phase wake-up just before READY
-    reloads = {"v(ready)": [15, 17, 28], "v(power_sel)": [17]}
+    reloads = {"v(ready)": ready, "v(power_sel)": [17]}
     for wakeup, expected in ((late, edges | reloads), (early, edges)):
         for name, steps in wakeup["steps"].items():
             assert [step["edge"] for step in steps] == expected[name]
@@ -254,7 +257,7 @@ def test_latency_reads_a_step_one_edge_late(tmp_path, wake):
 
 
 def test_latency_reads_the_reload_one_edge_late(tmp_path):
-    late, _ = bench_latency(tmp_path, moves={(0, "v(ready)", 2): 1, (0, "v(power_sel)"): 1})
+    late, _ = bench_latency(tmp_path, True, moves={(0, "v(ready)", 2): 1, (0, "v(power_sel)"): 1})
     assert [step["edge"] for step in late["steps"]["v(ready)"]] == [15, 17, 29]
     assert [step["edge"] for step in late["steps"]["v(power_sel)"]] == [18]
 
@@ -280,7 +283,7 @@ def test_latency_of_a_garbled_run_fails(tmp_path, changes, words):
 
 def test_latency_without_the_end_of_a_wakeup_fails(tmp_path):
     table = sequencer_waveforms(falls=BENCH_FALLS, pins=BENCH_PINS, stop=BENCH_STOP, wake=BENCH_WAKE)
-    inside = table["time"] < 10.0e-6
+    inside = table["time"] < 8.5e-6
     cut = {name: values[inside] for name, values in table.items()}
     with pytest.raises(MeasureError, match="never rises again"):
         sequencer_latency(cut, OUTPUTS)
@@ -453,8 +456,8 @@ def test_script_takes_in_the_recorded_runs(made_up_run, vccs, tmp_path):
     assert "early-phase wake-up PD falls 10.5 ns before one" in words
     assert "READY first rises on rising edge 15 after PD falls in both wake-ups, 3.75 us after" in words
     assert ("In the late-phase wake-up LOW_POWER rises 124.5 ns after rising edge 14, and POWER_SEL follows on edge 17, "
-            "3.2 ns after it. READY rises on edge 15, 3.5 ns after it, falls on edge 17, 3.5 ns after it and rises on "
-            "edge 28, 3.5 ns after it, 3.38 us after LOW_POWER rose.") in words
+            "3.2 ns after it. READY rises on edge 15, 3.5 ns after it and falls on edge 17, 3.5 ns after it, 0.63 us "
+            "after LOW_POWER rose.") in words
     assert "stays low" not in words
     assert f"sequencer in ``{tmp_path / 'latency'}``" in words and "at ss_cold (1.0 V, 0 C)" in words
 

@@ -13,9 +13,13 @@ FIRST_EDGE = 125e-9
 WAKE = 4.1e-6
 FALLS = (1.126e-6, 5.687e-6, 10.251e-6)
 STOP = 15e-6
-BENCH_STOP = 11.75e-6  # s, the bench's run
-BENCH_WAKE = (7.35e-6, 3.86e-6)  # s, the bench's two wake-ups
-BENCH_FALLS = (0.126e-6, 7.865e-6)  # s, the bench's PD falls
+BENCH_STOP = 9e-6  # s, the bench's run
+BENCH_WAKE = (4.6e-6, 3.86e-6)  # s, the bench's two wake-ups
+BENCH_FALLS = (0.126e-6, 5.115e-6)  # s, the bench's PD falls
+# A longer first wake-up than the bench's, in which READY rises again eleven edges after the reload
+RISE_STOP = 11.75e-6  # s
+RISE_WAKE = (7.35e-6, 3.86e-6)  # s
+RISE_FALLS = (0.126e-6, 7.865e-6)  # s
 BENCH_PINS = {"v(low_gain)": 0.05e-6, "v(low_power)": 3.75e-6}  # s, the bench's pin rises
 DELAYS = {"v(ref_en)": 2.5e-9, "v(bias_en)": 2.8e-9, "v(ready)": 3.5e-9, "v(gain_sel)": 2.9e-9, "v(power_sel)": 3.2e-9}
 PIN_RISES = {"v(low_gain)": 0.5e-6, "v(low_power)": 5.5e-6}  # s, both while PD is high
@@ -108,6 +112,10 @@ def waveforms(falls=FALLS, delays=DELAYS, moves=None, drops=None, stuck=(), rais
 
 def bench_waveforms(**changes):
     return waveforms(**{"falls": BENCH_FALLS, "pins": BENCH_PINS, "stop": BENCH_STOP, "wake": BENCH_WAKE} | changes)
+
+
+def rise_waveforms(**changes):
+    return waveforms(**{"falls": RISE_FALLS, "pins": BENCH_PINS, "stop": RISE_STOP, "wake": RISE_WAKE} | changes)
 
 
 def write(folder, table, names=("time", *COLUMNS)):
@@ -234,16 +242,33 @@ def test_worst_mode_output_is_the_same_in_either_order(tmp_path, order):
 
 # MODE CHANGE WHILE AWAKE
 def bench_measured(folder, **changes):
-    return sequencer_figures(read_wrdata(write(folder, bench_waveforms(**changes)), COLUMNS, scale="time"))
+    return sequencer_figures(read_wrdata(write(folder, rise_waveforms(**changes)), COLUMNS, scale="time"))
 
 
-def bench_edge(wake_index, count):
-    edges = clock_edges(BENCH_STOP) + EDGE / 2
-    return edges[edges > BENCH_FALLS[wake_index]][count - 1]
+def bench_edge(wake_index, count, falls=RISE_FALLS, stop=RISE_STOP):
+    edges = clock_edges(stop) + EDGE / 2
+    return edges[edges > falls[wake_index]][count - 1]
+
+
+def test_reload_in_the_bench_ends_with_ready_low(tmp_path):
+    table = bench_waveforms()
+    found = sequencer_figures(read_wrdata(write(tmp_path, table), COLUMNS, scale="time"))
+    assert found == pytest.approx({"worst_offset": 3.5e-9 / PERIOD, "wrong_wakeups": 0, "wakeups": 2}, abs=1e-4)
+
+    # READY high from edge 15 and low from edge 17, the reload, until PD rises
+    moments = [bench_edge(0, count, BENCH_FALLS, BENCH_STOP) + 10e-9 for count in (15, 17)]
+    ready = np.interp([*moments, BENCH_FALLS[0] + BENCH_WAKE[0] - 10e-9], table["time"], table["v(ready)"])
+    assert list(ready > VDD / 2) == [True, False, False]
+
+
+def test_ready_high_through_the_bench_s_reload_reads_far(tmp_path):
+    found = sequencer_figures(read_wrdata(write(tmp_path, bench_waveforms(moves={(0, "v(ready)", 1): None})),
+                                          COLUMNS, scale="time"))
+    assert found["wrong_wakeups"] >= 1 and found["worst_offset"] > 1
 
 
 def test_reload_while_awake_gives_the_slowest_output_delay(tmp_path):
-    table = bench_waveforms()
+    table = rise_waveforms()
     found = sequencer_figures(read_wrdata(write(tmp_path, table), COLUMNS, scale="time"))
     assert found == pytest.approx({"worst_offset": 3.5e-9 / PERIOD, "wrong_wakeups": 0, "wakeups": 2}, abs=1e-4)
 
@@ -280,7 +305,7 @@ def test_reload_needs_no_pin_rise_to_be_missed(tmp_path):
     found = bench_measured(tmp_path, pins=BENCH_PINS | {"v(low_power)": 20e-6},
                            raised={(0, "v(power_sel)"): 17})
     risen = bench_edge(0, 17) + 3.2e-9
-    assert found["worst_offset"] == pytest.approx((BENCH_FALLS[0] + BENCH_WAKE[0] - risen) / PERIOD, abs=1e-4)
+    assert found["worst_offset"] == pytest.approx((RISE_FALLS[0] + RISE_WAKE[0] - risen) / PERIOD, abs=1e-4)
 
 
 @pytest.mark.parametrize("ready, power, offset", [(-1, 1, 1 + 3.2e-9 / PERIOD), (1, -1, 1 + 3.5e-9 / PERIOD)])

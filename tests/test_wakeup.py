@@ -12,7 +12,7 @@ from tables import run_post, write_table
 VDD = 1.1
 EDGE = 1e-9
 PD_FALL = 0.126e-6 + EDGE / 2  # 50% point of the PD edge
-CURRENT_TAU = 0.5e-6
+CURRENT_TAU = 0.45e-6
 CURRENT_FINAL = 0.065
 WELL_FINAL = 0.42
 SUPPLY_CURRENT = 0.6e-3
@@ -95,8 +95,8 @@ def test_known_wakeup(tmp_path):
 
 
 def test_slow_well_sets_the_settling(tmp_path):
-    found = measured(tmp_path, well_delay=1e-6, well_tau=0.4e-6)
-    assert found["settle_us"] == pytest.approx(1 + 0.4 * math.log(42), abs=2e-3)
+    found = measured(tmp_path, well_delay=1e-6, well_tau=0.35e-6)
+    assert found["settle_us"] == pytest.approx(1 + 0.35 * math.log(42), abs=2e-3)
 
 
 def test_late_glitch_sets_the_settling(tmp_path):
@@ -107,8 +107,8 @@ def test_late_glitch_sets_the_settling(tmp_path):
 
 
 def test_early_ready_gives_a_negative_margin(tmp_path):
-    found = measured(tmp_path, ready_after=1.5e-6)
-    assert found["ready_margin_ns"] == pytest.approx((1.5e-6 - CURRENT_TAU * math.log(50)) * 1e9, abs=2)
+    found = measured(tmp_path, ready_after=1.4e-6)
+    assert found["ready_margin_ns"] == pytest.approx((1.4e-6 - CURRENT_TAU * math.log(50)) * 1e9, abs=2)
     assert found["ready_margin_ns"] < -300
 
 

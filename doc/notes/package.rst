@@ -190,13 +190,16 @@ Shorter wake-up runs
 
 The wakeup, wakeup_lowpower, interrupt and modes benches used to wait a microsecond before PD fell,
 and the wake-up runs went on to 15 us. PD now falls after the first clock edge, at the same late
-phase, and the wake-up runs end 6.47 us after it, so the final values are the mean of 5.47 to 6.47
+phase, and the wake-up runs end 5.47 us after it, so the final values are the mean of 4.47 to 5.47
 us after PD falls. To check that this moves nothing, the wakeup bench with PD at 0.127 us was run
 for 15 us at every corner (a scratch copy of the bench as ``d_w15``, ``signoff sim`` on 2026-12-25,
 ended 02:39 UTC), and its figures were taken with the run cut at 15, 8.1, 7.1, 6.6 and 5.6 us.
 Settling, READY's margin, VWELL and the active power agree to the printed digit between 15 and 6.6
-us at every corner. The largest change, at 5.6 us, was 0.3 ns of settling at ss_hot.
+us at every corner. At 5.6 us, the cut now used, the largest change was 0.3 ns of settling and of
+READY's margin at ss_hot. The first cut ended at 6.6 us, and the fresh-clone CI of 5679112 with it
+took 1919 s, so the wake-up runs were cut to 5.6 us and the sequencer bench to 9 us
+(``doc/notes/sequencer_loads.rst``).
 
-The shorter run watches the macro awake for about 2.7 us after READY rather than 10 us, so a
+The shorter run watches the macro awake for about 1.7 us after READY rather than 10 us, so a
 sequencer that resets itself late in a run (``doc/notes/ci_time.rst``) is seen in a shorter window.
 The truncation tolerance of 1 that prevents that reset is unchanged.

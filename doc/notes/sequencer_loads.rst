@@ -91,14 +91,21 @@ Mode change while awake
 
 LOW_GAIN still rises while PD is high, so GAIN_SEL loads on the BIAS_EN edge of both wake-ups.
 LOW_POWER rises half a period before rising edge 15 of the first (late-phase) wake-up. READY rises
-on edge 15, the synchroniser brings the pin to POWER_SEL on edge 17, where READY falls, and READY
-rises again eleven edges later, on edge 28. LOW_POWER stays high, so POWER_SEL loads on the BIAS_EN
-edge of the second (early-phase) wake-up. Each wake-up ends 351 ns after READY's last edge, more
-than a period and 50 ns.
+on edge 15, and the synchroniser brings the pin to POWER_SEL on edge 17, where READY falls.
+LOW_POWER stays high, so POWER_SEL loads on the BIAS_EN edge of the second (early-phase) wake-up.
+Each wake-up ends about 350 ns after READY's last edge, more than a period and 50 ns.
 
 The earlier cut raised LOW_POWER half a period after edge 15, which moved the reload to edge 18
-and READY's return to edge 29 and needed a 12 us run. Raising the pin before edge 15 keeps every
-step of that case, including two periods of READY high before it falls, in 11.75 us. The measure
+and READY's return to edge 29 and needed a 12 us run. Raising the pin before edge 15 kept every
+step of that case, including two periods of READY high before it falls, in 11.75 us. That bench
+took the fresh-clone CI to 1919 s, past its 30 minutes, because its 200 seeds were 8547 s of the
+run's simulation. The first wake-up now ends a period and about 100 ns after the reload's edge,
+before READY rises again on edge 28, which takes the bench to 9 us. READY's return eleven edges
+after a load is held at every corner by the modes bench (``mode_ready_after_settling``), and the
+count from a load is the same count that the wake-up's own READY edge 11 edges after BIAS_EN
+takes over every seed. At 9 us the bench took 27.3 s of analysis at tt, beside two other runs,
+and its worst offset was 0.0204 periods at tt and 0.1514 at ss_cold (``signoff sim
+signoff/cueban.toml sequencer --corner tt,ss_cold --samples 0 -j 2``, 2026-12-25, ended 05:20 UTC). The measure
 takes each mode output's expected level from its pin as sampled two edges before, and a pin
 change within 5 ns of a rising edge fails the run.
 
