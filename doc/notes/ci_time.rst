@@ -91,3 +91,22 @@ its time, expected near 20 minutes from the runs above, is not measured.
 
 The sleep bench is back at its 5 ns print step. Its ``ready_max`` is the largest READY at the
 simulator's time points, and a 50 ns step was not shown to keep a short READY glitch in view.
+
+The package at the pins
+-----------------------
+
+With the package model in every bench, the sequencer's clock edges rang the supply bonds, and a 3 us
+cut of the wakeup bench needed 4102 time points against 1318 with the bonds shorted
+(``doc/notes/package.rst``). The sequencer's supply filter, a real part of the design, took that to
+1614. The wake-up benches now start at the first clock edge, and their runs end 5.47 us after PD
+falls (wakeup and wakeup_lowpower 5.6 us, interrupt 7.6 us, modes 23.5 us), which a 15 us run at
+every corner showed to move settling by at most 0.3 ns. Case 30's reload while awake made the
+sequencer bench 11.75 us long.
+
+The fresh-clone CI of 5679112 (04:40 to 05:12 UTC, empty HOME) ended SIGNOFF PASS on all three
+configurations but took 1919 s. From its run folders the sequencer's 200 seeds were 8547 s of
+simulation, the wakeup bench's 25 runs 1705 s and the modes bench's five 1247 s, against about 13,600 s
+in all. The sequencer bench now ends its first wake-up a period after the reload, before READY's
+return, which the modes bench holds at every corner, and is 9 us long
+(``doc/notes/sequencer_loads.rst``). The wake-up runs were cut from 6.6 to 5.6 us at the same time.
+No seed count, corner, limit or tolerance changed.
