@@ -110,3 +110,7 @@ in all. The sequencer bench now ends its first wake-up a period after the reload
 return, which the modes bench holds at every corner, and is 9 us long
 (``doc/notes/sequencer_loads.rst``). The wake-up runs were cut from 6.6 to 5.6 us at the same time.
 No seed count, corner, limit or tolerance changed.
+
+The fresh-clone CI of 1dae828 (06:04 to 06:33 UTC, empty HOME) then took 1716 s, with SIGNOFF PASS on
+all three configurations: 1520 s of rows in ``signoff/cueban.toml`` and 84 s of fault reruns. The
+README's results tables and bench times come from it.
