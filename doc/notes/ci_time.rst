@@ -114,3 +114,9 @@ No seed count, corner, limit or tolerance changed.
 The fresh-clone CI of 1dae828 (06:04 to 06:33 UTC, empty HOME) then took 1716 s, with SIGNOFF PASS on
 all three configurations: 1520 s of rows in ``signoff/cueban.toml`` and 84 s of fault reruns. The
 README's results tables and bench times come from it.
+
+While the package was put in, the modes bench ran at all five corners beside two other
+``signoff sim`` runs and two helpers' runs, and ngspice had not finished at tt and ss_cold when its
+6 minute time-out came (2026-12-25, ended 03:06 UTC). The bench's minutes went from 6 to 15, a
+time-out and not a limit. The same corners then finished and met every mode row, and in the CI of
+1dae828 the modes bench took 283 s at tt.
