@@ -301,3 +301,9 @@ The review of the modes plan and of the signed-off landing:
        drawn reference's rows belong to the next drawn block.
      - ``well_bias_floor`` on the rf bench, and the planted fault ``tests/faults/bias_leg_open.patch``
        that it catches; ``iref_startup`` and ``iref_ibb_startup`` stand in ``signoff/pending``
+   * - D1
+     - A series DC block at RFIN fails the wake-up; the model's IIP3 read as the macro's; the latency
+       table's ideal supply unstated.
+     - major
+     - The Pins, model and latency text say so.
+     - documents only, no run here

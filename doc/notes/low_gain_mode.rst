@@ -33,10 +33,10 @@ high-gain S21 does.
 DC paths
 --------
 
-The through path sits at VSS: the T's midpoint goes to VSS through 40 kohm, and XS1 conducts with its
-gate at VDD. RFIN therefore has a DC path to VSS of 40 kohm in high gain and about 55 ohm in low gain
-(XR1A, XR2 and XS2), and must be driven AC-coupled or at 0 V. The switches sit ahead of Cdc, so no
-switch can move VG or VWELL.
+The through path sits at VSS: the T's midpoint goes to VSS through 40 kohm, and XS1 conducts with
+its gate at VDD. RFIN therefore has a DC path to VSS of 40 kohm in high gain and about 55 ohm in low
+gain (XR1A, XR2 and XS2), and must be driven from a source at 0 V, because a series DC block ahead
+of it fails the wake-up. The switches sit ahead of Cdc, so no switch can move VG or VWELL.
 
 Cost in high gain
 -----------------

@@ -167,6 +167,10 @@ These figures come from `signoff sim signoff/cueban.toml model --corner tt,ss_co
 | ff_cold | 16.71 | 16.75 | 0.043 | -8.78 |
 | ff_hot | 17.18 | 17.26 | 0.074 | -5.37 |
 
+The model's cubic term is fitted to the single-tone gain, so its IIP3 is not the macro's two-tone
+IIP3. At ss_cold the transistors' two-tone IIP3 is far below the model's, so the model's IIP3 must
+not be read as the macro's there.
+
 With `tests/faults/gate_leg_width_slip.patch` applied to a copy of that commit, the same command
 gave a model S21 of 5.30 dB at ss_cold and 5.31 dB at ss_hot (runs ended 2026-12-25 02:48 UTC), so
 model_s21 fails on the fault.
@@ -343,7 +347,7 @@ temperature, and F = 1 + inoise^2 / (4 k 290 K 50 ohm).
 
 | Pin | Direction | Description |
 |---|---|---|
-| RFIN | input | RF input, 50 ohm; held at VSS through 40 kohm in high gain and about 55 ohm in low gain, so drive it AC-coupled or at 0 V |
+| RFIN | input | RF input, 50 ohm; held at VSS through 40 kohm in high gain and about 55 ohm in low gain, so drive it from a source at 0 V. A series DC block ahead of RFIN leaves it on the 40 kohm alone, and the wake-up then fails: at ss_cold the drain current settles later than 4 us and READY rises first. |
 | RFOUT | output | RF output, 50 ohm, through the series MIM of the L-match |
 | PD | input | power-down, active high; must be high while VDD ramps |
 | CLK | input | 4 MHz sequencer clock, may stop while PD is high |
